@@ -1,0 +1,39 @@
+# Tobrel: build, the main job and the tests.
+#   make rtl        compile the controller for ngspice's d_cosim (build/tobrel_ctrl.vvp)
+#   make convert    the main job: whole-circuit conversion at typical (transistors + controller)
+#   make test       the project's own tests, then the sign-off run of every configuration
+#   make logic      the controller's directed self-checking bench in Icarus
+#   make signoff    signoff run on each configuration in signoff/
+
+IVERILOG ?= iverilog
+VVP      ?= vvp
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl convert test logic signoff clean
+
+all: rtl
+
+rtl: build/tobrel_ctrl.vvp
+
+build/tobrel_ctrl.vvp: rtl/tobrel_ctrl.sv
+	@mkdir -p build
+	$(IVERILOG) -g2012 -o $@ $<
+
+build/tobrel_ctrl_tb.vvp: rtl/tobrel_ctrl.sv tb/tobrel_ctrl_tb.sv
+	@mkdir -p build
+	$(IVERILOG) -g2012 -o $@ $^
+
+convert: rtl
+	signoff sim signoff/tobrel.toml conversion --corner tt
+
+logic: build/tobrel_ctrl_tb.vvp
+	$(VVP) -n $< | tee build/logic.log
+	@grep -q '^failures = 0$$' build/logic.log
+
+signoff: rtl
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+test: logic signoff
+
+clean:
+	rm -rf build
