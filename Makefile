@@ -3,13 +3,14 @@
 #   make convert    the main job: whole-circuit conversion at typical (transistors + controller)
 #   make test       the project's own tests, then the sign-off run of every configuration
 #   make logic      the controller's directed self-checking bench in Icarus
+#   make unit       tests of the project's measurement code (benches/measure.py)
 #   make signoff    signoff run on each configuration in signoff/
 
 IVERILOG ?= iverilog
 VVP      ?= vvp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl convert test logic signoff clean
+.PHONY: all rtl convert test logic unit signoff clean
 
 all: rtl
 
@@ -33,7 +34,10 @@ logic: build/tobrel_ctrl_tb.vvp
 signoff: rtl
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-test: logic signoff
+unit:
+	python3 -m unittest discover -s tests -p 'test_*.py'
+
+test: logic unit signoff
 
 clean:
 	rm -rf build

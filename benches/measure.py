@@ -15,6 +15,12 @@ the script exits non-zero and prints no figure, so the run fails rather than pas
                 -> vref_ppm_per_c: worst core's box drift (max-min)/(mean*(Tmax-Tmin))*1e6
     loop        loop.txt: frequency, real and imaginary parts of the loop gain T(jf)
                 -> pm_deg: 180 + phase of T at |T| = 1 (phase unwrapped from DC)
+    modulator   mod_int.txt, mod_f0.txt, mod_f1.txt: loop gains of the integrator and the two
+                followers, as for loop -> pm_deg: the least of the three
+    supply      supply.txt: vdda vbe0 vref0 vbe1 vref1 vbe2 vref2 (a .dc VDDA sweep);
+                supply_t.txt: temp and the same six columns (a .dc temp sweep about the
+                corner's temperature) -> ratio_c_per_v: worst core's (max - min) of V_BE/V_REF
+                over the VDDA sweep, per volt, divided by |d(V_BE/V_REF)/dT|
 """
 
 import math
@@ -135,6 +141,37 @@ def worst(values):
     return k, values[k]
 
 
+def least(values):
+    """(index, value) of the smallest value; ties keep the first."""
+    if not values:
+        raise MeasureError("least: nothing to compare")
+    k = min(range(len(values)), key=lambda i: values[i])
+    return k, values[k]
+
+
+def slope(x, y):
+    """Least-squares slope of y against x."""
+    n = len(x)
+    if n < 2 or len(y) != n:
+        raise MeasureError("slope: unequal or short vectors")
+    mx, my = sum(x) / n, sum(y) / n
+    sxx = sum((a - mx) ** 2 for a in x)
+    if sxx == 0:
+        raise MeasureError("slope: no spread in x")
+    return sum((a - mx) * (b - my) for a, b in zip(x, y)) / sxx
+
+
+def supply_c_per_v(vdda, ratio_v, temp, ratio_t):
+    """Change of the ratio over the supply sweep, per volt, in C: (max-min)/span/|dr/dT|."""
+    span = max(vdda) - min(vdda)
+    if span <= 0:
+        raise MeasureError("supply: no VDDA span")
+    drdt = abs(slope(temp, ratio_t))
+    if drdt == 0:
+        raise MeasureError("supply: the ratio does not move with temperature")
+    return (max(ratio_v) - min(ratio_v)) / span / drdt
+
+
 def code_from_bits(bits):
     """Integer from bits given least significant first, each a logic level (0..1)."""
     code = 0
@@ -228,8 +265,32 @@ def bench_loop(d):
     return [("pm_deg", pm), ("crossover_khz", fc / 1e3)]
 
 
-BENCHES = {"wakeup": bench_wakeup, "conversion": bench_conversion,
-           "drift": bench_drift, "loop": bench_loop}
+def bench_modulator(d):
+    out, pms = [], []
+    for name in ("int", "f0", "f1"):
+        f, re, im = read_table(os.path.join(d, f"mod_{name}.txt"), 3)
+        pm, fc = phase_margin(f, re, im)
+        pms.append(pm)
+        out += [(f"pm_{name}_deg", pm), (f"crossover_{name}_mhz", fc / 1e6)]
+    k, w = least(pms)
+    return [("pm_deg", w), ("worst_loop", k)] + out
+
+
+def bench_supply(d):
+    v = read_table(os.path.join(d, "supply.txt"), 7)
+    t = read_table(os.path.join(d, "supply_t.txt"), 7)
+    per_core = []
+    for k in range(3):
+        rv = [a / b for a, b in zip(v[1 + 2 * k], v[2 + 2 * k])]
+        rt = [a / b for a, b in zip(t[1 + 2 * k], t[2 + 2 * k])]
+        per_core.append(supply_c_per_v(v[0], rv, t[0], rt))
+    k, w = worst(per_core)
+    return [("ratio_c_per_v", w), ("worst_core", k)] + \
+        [(f"ratio{i}_c_per_v", x) for i, x in enumerate(per_core)]
+
+
+BENCHES = {"wakeup": bench_wakeup, "conversion": bench_conversion, "drift": bench_drift,
+           "loop": bench_loop, "modulator": bench_modulator, "supply": bench_supply}
 
 
 def main(argv):

@@ -74,6 +74,27 @@ class Worst(unittest.TestCase):
     def test_empty_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.worst([])
+        with self.assertRaises(measure.MeasureError):
+            measure.least([])
+
+    def test_least_both_orders(self):
+        self.assertEqual(measure.least([60.0, 50.0]), (1, 50.0))
+        self.assertEqual(measure.least([50.0, 60.0]), (0, 50.0))
+
+
+class Supply(unittest.TestCase):
+    def test_known_answer(self):
+        # ratio moves -2e-3 per C and 1e-3 per V: 0.5 C/V; a swapped slope sign gives the same
+        temp = [22.0, 27.0, 32.0]
+        vdda = [2.7 + 0.1 * i for i in range(10)]
+        for s in (1.0, -1.0):
+            r_t = [0.5 - 2e-3 * (x - 27) for x in temp]
+            r_v = [0.5 + s * 1e-3 * (x - 2.7) for x in vdda]
+            self.assertAlmostEqual(measure.supply_c_per_v(vdda, r_v, temp, r_t), 0.5, places=6)
+
+    def test_flat_temperature_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.supply_c_per_v([2.7, 3.6], [0.5, 0.5], [22.0, 32.0], [0.5, 0.5])
 
 
 class BoxDrift(unittest.TestCase):
@@ -224,6 +245,27 @@ class Benches(unittest.TestCase):
         self.assertEqual(r.returncode, 0, r.stderr)
         fig = figures(r.stdout)
         self.assertAlmostEqual(fig["vref_ppm_per_c"], 70.0, delta=0.2)
+        self.assertEqual(fig["worst_core"], 1)
+
+    def test_supply_cli_worst_core(self):
+        vdda = [2.7 + 0.05 * i for i in range(19)]
+        temp = [22.0, 27.0, 32.0]
+        # cores move 0.2, 0.6 and 0.1 C/V; V_BE/V_REF = 0.5 at 27 C, -2e-3 per C
+        moves = (0.2, 0.6, 0.1)
+        def row(x, dv, dt):
+            out = [x]
+            for m in moves:
+                r = 0.5 + m * 2e-3 * dv - 2e-3 * dt
+                out += [r * 1.2, 1.2]
+            return out
+        write_table(os.path.join(self.d, "supply.txt"), ["v"] + ["c"] * 6,
+                    [row(x, x - 2.7, 0.0) for x in vdda])
+        write_table(os.path.join(self.d, "supply_t.txt"), ["t"] + ["c"] * 6,
+                    [row(x, 0.0, x - 27) for x in temp])
+        r = run_cli("supply", self.d)
+        self.assertEqual(r.returncode, 0, r.stderr)
+        fig = figures(r.stdout)
+        self.assertAlmostEqual(fig["ratio_c_per_v"], 0.6, places=4)
         self.assertEqual(fig["worst_core"], 1)
 
     def test_unknown_bench_fails(self):
