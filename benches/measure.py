@@ -17,10 +17,10 @@ the script exits non-zero and prints no figure, so the run fails rather than pas
                 -> pm_deg: 180 + phase of T at |T| = 1 (phase unwrapped from DC)
     modulator   mod_int.txt, mod_f0.txt, mod_f1.txt: loop gains of the integrator and the two
                 followers, as for loop -> pm_deg: the least of the three
-    supply      supply.txt: vdda vbe0 vref0 vbe1 vref1 vbe2 vref2 (a .dc VDDA sweep);
-                supply_t.txt: temp and the same six columns (a .dc temp sweep about the
-                corner's temperature) -> ratio_c_per_v: worst core's (max - min) of V_BE/V_REF
-                over the VDDA sweep, per volt, divided by |d(V_BE/V_REF)/dT|
+    supply      supply.in: v_lo, v_hi, t_lo, t_hi and, per core k, V_BE/V_REF at each supply
+                (r_vlo k, r_vhi k) and at each temperature (r_tlo k, r_thi k)
+                -> ratio_c_per_v: worst core's |change of V_BE/V_REF| per volt of VDDA,
+                divided by |d(V_BE/V_REF)/dT|
 """
 
 import math
@@ -277,13 +277,13 @@ def bench_modulator(d):
 
 
 def bench_supply(d):
-    v = read_table(os.path.join(d, "supply.txt"), 7)
-    t = read_table(os.path.join(d, "supply_t.txt"), 7)
+    names = ["v_lo", "v_hi", "t_lo", "t_hi"]
+    names += [f"{q}{k}" for k in range(3) for q in ("r_vlo", "r_vhi", "r_tlo", "r_thi")]
+    s = read_scalars(os.path.join(d, "supply.in"), names)
     per_core = []
     for k in range(3):
-        rv = [a / b for a, b in zip(v[1 + 2 * k], v[2 + 2 * k])]
-        rt = [a / b for a, b in zip(t[1 + 2 * k], t[2 + 2 * k])]
-        per_core.append(supply_c_per_v(v[0], rv, t[0], rt))
+        per_core.append(supply_c_per_v([s["v_lo"], s["v_hi"]], [s[f"r_vlo{k}"], s[f"r_vhi{k}"]],
+                                       [s["t_lo"], s["t_hi"]], [s[f"r_tlo{k}"], s[f"r_thi{k}"]]))
     k, w = worst(per_core)
     return [("ratio_c_per_v", w), ("worst_core", k)] + \
         [(f"ratio{i}_c_per_v", x) for i, x in enumerate(per_core)]

@@ -247,26 +247,33 @@ class Benches(unittest.TestCase):
         self.assertAlmostEqual(fig["vref_ppm_per_c"], 70.0, delta=0.2)
         self.assertEqual(fig["worst_core"], 1)
 
-    def test_supply_cli_worst_core(self):
-        vdda = [2.7 + 0.05 * i for i in range(19)]
-        temp = [22.0, 27.0, 32.0]
-        # cores move 0.2, 0.6 and 0.1 C/V; V_BE/V_REF = 0.5 at 27 C, -2e-3 per C
-        moves = (0.2, 0.6, 0.1)
-        def row(x, dv, dt):
-            out = [x]
-            for m in moves:
-                r = 0.5 + m * 2e-3 * dv - 2e-3 * dt
-                out += [r * 1.2, 1.2]
-            return out
-        write_table(os.path.join(self.d, "supply.txt"), ["v"] + ["c"] * 6,
-                    [row(x, x - 2.7, 0.0) for x in vdda])
-        write_table(os.path.join(self.d, "supply_t.txt"), ["t"] + ["c"] * 6,
-                    [row(x, 0.0, x - 27) for x in temp])
+    def write_supply(self, moves):
+        # each core's ratio moves m * 2e-3 per V over 2.7..3.6 V and -2e-3 per C: m C/V
+        lines = ["v_lo = 2.7", "v_hi = 3.6", "t_lo = 22", "t_hi = 32"]
+        for k, m in enumerate(moves):
+            lines += [f"r_vlo{k} = 0.5", f"r_vhi{k} = {0.5 + m * 2e-3 * 0.9}",
+                      f"r_tlo{k} = {0.5 + 2e-3 * 5}", f"r_thi{k} = {0.5 - 2e-3 * 5}"]
+        with open(os.path.join(self.d, "supply.in"), "w") as f:
+            f.write("\n".join(lines) + "\n")
+
+    def test_supply_cli_worst_core_both_orders(self):
+        for moves, core in (((0.2, 0.6, 0.1), 1), ((0.6, 0.2, 0.1), 0)):
+            self.write_supply(moves)
+            r = run_cli("supply", self.d)
+            self.assertEqual(r.returncode, 0, r.stderr)
+            fig = figures(r.stdout)
+            self.assertAlmostEqual(fig["ratio_c_per_v"], 0.6, places=4)
+            self.assertEqual(fig["worst_core"], core)
+
+    def test_supply_missing_value_fails(self):
+        self.write_supply((0.2, 0.6, 0.1))
+        path = os.path.join(self.d, "supply.in")
+        lines = open(path).read().splitlines()
+        with open(path, "w") as f:
+            f.write("\n".join(l for l in lines if not l.startswith("r_thi2")) + "\n")
         r = run_cli("supply", self.d)
-        self.assertEqual(r.returncode, 0, r.stderr)
-        fig = figures(r.stdout)
-        self.assertAlmostEqual(fig["ratio_c_per_v"], 0.6, places=4)
-        self.assertEqual(fig["worst_core"], 1)
+        self.assertNotEqual(r.returncode, 0)
+        self.assertIn("r_thi2", r.stderr)
 
     def test_unknown_bench_fails(self):
         r = run_cli("nosuchbench", self.d)
