@@ -20,13 +20,14 @@ Tobrel conversion: the whole circuit with its controller wakes from power-down a
 .include spice/tobrel_lvlup.spice
 .include spice/tobrel_lvldn.spice
 
-vdda vdda 0 {vdd}
+* VDDA powers up first (0 -> VDDA in 5 us, with PD high), then PD is released at 20 us
+vdda vdda 0 pwl(0 0 5u {vdd})
 vdd  vdd  0 {vdd_core}
 
-* ---- pins on the 1.2 V side: clock with 2 ns edges; RST_N pulsed; PD released at 2 us; OSR = 3 ----
+* ---- pins on the 1.2 V side: clock with 2 ns edges; RST_N pulsed; PD released at 20 us; OSR = 3 ----
 vclk  clk   0 pulse(0 {vdd_core} 500n 2n 2n 498n 1u)
 vrstn rst_n 0 pwl(0 {vdd_core} 0.1u {vdd_core} 0.102u 0 1u 0 1.002u {vdd_core})
-vpd   pd    0 pwl(0 {vdd_core} 2u {vdd_core} 2.002u 0)
+vpd   pd    0 pwl(0 {vdd_core} 20u {vdd_core} 20.002u 0)
 vosr1 osr1  0 {vdd_core}
 vosr0 osr0  0 {vdd_core}
 
@@ -63,6 +64,9 @@ cbit bit     0 10f
 cok  bias_ok 0 10f
 
 * ---- the analog macro ----
+* KLU: about 1.6 times faster than SPARSE on this circuit (docs/design-notes.md)
+.option klu
+
 x1 vdd vdda 0 a_clk a_on a_sel0 a_sel1 a_sel2 a_rst a_run bit bias_ok tobrel_analog
 
 * the codes leave the controller as logic levels for the measurement
@@ -109,16 +113,16 @@ rc_vc2_0 vc2_0 0 1meg
 .save v(x1.vbe0) v(x1.vbe1) v(x1.vbe2) v(x1.vref0) v(x1.vref1) v(x1.vref2) v(a_run) v(a_rst) v(valid) i(vdda)
 .save vc0_11 vc0_10 vc0_9 vc0_8 vc0_7 vc0_6 vc0_5 vc0_4 vc0_3 vc0_2 vc0_1 vc0_0 vc1_11 vc1_10 vc1_9 vc1_8 vc1_7 vc1_6 vc1_5 vc1_4 vc1_3 vc1_2 vc1_1 vc1_0 vc2_11 vc2_10 vc2_9 vc2_8 vc2_7 vc2_6 vc2_5 vc2_4 vc2_3 vc2_2 vc2_1 vc2_0
 .control
-tran 10n 900u
+tran 10n 950u
 * each core's conversion: a_run high, in order core 0, 1, 2
-meas tran trun0 when v(a_run)={vdd_core/2} rise=1
-meas tran tend0 when v(a_run)={vdd_core/2} fall=1
-meas tran trun1 when v(a_run)={vdd_core/2} rise=2
-meas tran tend1 when v(a_run)={vdd_core/2} fall=2
-meas tran trun2 when v(a_run)={vdd_core/2} rise=3
-meas tran tend2 when v(a_run)={vdd_core/2} fall=3
-meas tran trst0 when v(a_rst)={vdd_core/2} rise=1
-meas tran tvalid when v(valid)={vdd_core/2} rise=1
+meas tran trun0 when v(a_run)=0.5 rise=1
+meas tran tend0 when v(a_run)=0.5 fall=1
+meas tran trun1 when v(a_run)=0.5 rise=2
+meas tran tend1 when v(a_run)=0.5 fall=2
+meas tran trun2 when v(a_run)=0.5 rise=3
+meas tran tend2 when v(a_run)=0.5 fall=3
+meas tran trst0 when v(a_rst)=0.5 rise=1
+meas tran tvalid when v(valid)=0.5 rise=1
 meas tran vbe0 avg v(x1.vbe0) from=trun0 to=tend0
 meas tran vref0 avg v(x1.vref0) from=trun0 to=tend0
 meas tran vbe1 avg v(x1.vbe1) from=trun1 to=tend1

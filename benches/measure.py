@@ -190,8 +190,9 @@ def code_error_lsb(code, n, vbe, vref):
 def phase_margin(freq, re, im):
     """Phase margin in degrees from the loop gain T(jf) = re + j im of a negative-feedback loop.
 
-    T must be near positive real at the lowest frequency (|phase| < 90 degrees); anything else
-    is a swapped sign or a positive-feedback loop and fails. The phase is unwrapped from there;
+    At the lowest frequency the phase of T must lie between -135 and +45 degrees: a
+    negative-feedback loop gain seen at DC or past at most one pole below the sweep (about
+    -90 degrees). The same loop with its sign swapped lies outside that window and fails. The phase is unwrapped from there;
     PM = 180 + phase(T) at the first frequency where |T| falls through 1.
     """
     if not (len(freq) == len(re) == len(im)) or len(freq) < 2:
@@ -206,7 +207,8 @@ def phase_margin(freq, re, im):
     if mag[0] <= 1:
         raise MeasureError("phase_margin: |T| at the lowest frequency is not above 1")
     shift = -360.0 * round(un[0] / 360.0)
-    if abs(un[0] + shift) >= 90:
+    p0 = un[0] + shift
+    if not -135.0 < p0 < 45.0:
         raise MeasureError(f"phase_margin: T at the lowest frequency has phase {ph[0]:.0f} deg: "
                            "not a negative-feedback loop gain (a sign is swapped)")
     un = [p + shift for p in un]

@@ -4,7 +4,7 @@ Tobrel powerdown: VDDA current of the whole macro in power-down, from a transien
 * Circuit 2: the analog alone with VDD absent (0 V): every controller output is at 0 V, and the
 * a_on shifter must read power-down by itself (R9).
 * Figures: current_na (circuit 1) and current_vdd_off_na (circuit 2), the mean VDDA current over
-* 40 us after 60 us of settling.
+* 40 us after 60 us of settling (VDDA powers up from 0 V in the first 5 us).
 .include spice/tobrel_analog.spice
 .include spice/tobrel_core.spice
 .include spice/tobrel_modulator.spice
@@ -19,7 +19,7 @@ Tobrel powerdown: VDDA current of the whole macro in power-down, from a transien
 .include spice/tobrel_lvldn.spice
 
 * ---- circuit 1: the macro in power-down ----
-vdda1 vdda1 0 {vdd}
+vdda1 vdda1 0 pwl(0 0 5u {vdd})
 vdd1  vdd1  0 {vdd_core}
 vclk  clk   0 pulse(0 {vdd_core} 500n 2n 2n 498n 1u)
 vrstn rst_n 0 pwl(0 {vdd_core} 0.1u {vdd_core} 0.102u 0 1u 0 1.002u {vdd_core})
@@ -56,7 +56,7 @@ cok  bias_ok 0 10f
 x1 vdd1 vdda1 0 a_clk a_on a_sel0 a_sel1 a_sel2 a_rst a_run bit bias_ok tobrel_analog
 
 * ---- circuit 2: VDD absent; the unpowered controller's outputs sit at 0 V through their drivers ----
-vdda2 vdda2 0 {vdd}
+vdda2 vdda2 0 pwl(0 0 5u {vdd})
 vdd2  vdd2  0 0
 r2_on   b_on   0 1k
 r2_clk  b_clk  0 1k

@@ -158,6 +158,16 @@ class PhaseMargin(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.phase_margin(f, re, im)
 
+    def test_dominant_pole_below_the_sweep(self):
+        # sweep starting above the dominant pole: phase about -90 degrees at the lowest point
+        f, re, im, want, _ = self.loop()
+        k = next(i for i, x in enumerate(f) if x >= 1e3)
+        pm, _ = measure.phase_margin(f[k:], re[k:], im[k:])
+        self.assertAlmostEqual(pm, want, delta=0.5)
+        f, re, im, _, _ = self.loop(sign=-1.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_margin(f[k:], re[k:], im[k:])
+
     def test_no_crossover_fails(self):
         f, re, im, _, _ = self.loop(a0=1e9, p1=1e-3)
         with self.assertRaises(measure.MeasureError):
