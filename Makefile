@@ -1,6 +1,8 @@
 # Tobrel: build, the main job and the tests.
 #   make rtl        compile the controller for ngspice's d_cosim (build/tobrel_ctrl.vvp)
-#   make convert    the main job: whole-circuit conversion at typical (transistors + controller)
+#   make convert    the main job: whole-circuit conversion at typical (transistors + controller);
+#                   hours on one thread (README, Status)
+#   make modconv    the modulator alone converting fixed inputs at typical (about 40 minutes)
 #   make test       the project's own tests, then the sign-off run of every configuration
 #   make logic      the controller's directed self-checking bench in Icarus
 #   make unit       tests of the project's measurement code (benches/measure.py)
@@ -10,7 +12,7 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl convert test logic unit signoff clean
+.PHONY: all rtl convert modconv test logic unit signoff clean
 
 all: rtl
 
@@ -25,7 +27,10 @@ build/tobrel_ctrl_tb.vvp: rtl/tobrel_ctrl.sv tb/tobrel_ctrl_tb.sv
 	$(IVERILOG) -g2012 -o $@ $^
 
 convert: rtl
-	signoff sim signoff/tobrel.toml conversion --corner tt
+	signoff sim benches/long.toml conversion --corner tt
+
+modconv:
+	signoff sim benches/long.toml modconv --corner tt
 
 logic: build/tobrel_ctrl_tb.vvp
 	$(VVP) -n $< | tee build/logic.log

@@ -71,7 +71,7 @@ x2 vdd2 vdda2 0 b_clk b_on b_sel0 b_sel1 b_sel2 b_rst b_run b_bit b_ok tobrel_an
 
 .save i(vdda1) i(vdda2) v(a_on) v(a_clk)
 .control
-tran 20n 100u
+tran 100n 100u
 meas tran i1 avg i(vdda1) from=60u to=100u
 meas tran i2 avg i(vdda2) from=60u to=100u
 meas tran aclk_max max v(a_clk) from=5u to=100u

@@ -12,6 +12,8 @@ Tobrel startup: bias and three sensing cores on a slow VDDA ramp, pd low
 
 vdda vdda 0 pwl(0 0 100u {vdd} 200u {vdd})
 rpd pd 0 1k
+* the pd route from its up-shifter, as in tobrel_analog (cw_pd)
+cpd pd 0 20f
 xbias vdda 0 pd ib0 ib1 ib2 ibf0 ibf1 ibi vcm bias_ok tobrel_bias
 xlf0 ibf0 ibf0 vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlf1 ibf1 ibf1 vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -102,7 +102,9 @@ XMP7 vcm vbp vdda vdda sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 XMP8 vcm vbc vdda vdda sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XR3 vcm vss vss rppd w=0.5u l=1202u b=0
 XCV vcm vss cap_cmim w=44.7u l=44.7u
-* 3 pF: a 0.5 pF plate arriving within a few mV of vcm moves it well under 1 mV
+* 3 pF. In phi1 the sampling plate's left side moves by up to V_REF while its right side sits on
+* vcm, so each cycle vcm gives or takes up to C_S*V_REF = 0.23 pC (zero on average), about 70 mV
+* here: a vcm buffer is still to come (signoff/pending, design notes)
 
 * ---- start-up and running sense
 XMSU1A s1 vss vdda vdda sg13_hv_pmos w=0.3u l=50u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u

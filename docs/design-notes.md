@@ -1,0 +1,272 @@
+# Tobrel design notes
+
+Each entry: the symptom, its cause, the fix, and the run that showed it (bench and corner). Runs
+named dev_* or by a short name were development copies of a bench run from a scratch folder
+(not committed); benches/NAME.sp are the committed decks. Every figure here is schematic.
+
+## Op-amp and bias reference
+Development decks named here (biasdc, biasstart, biasvdd, pdb, pdo, opztc) were run from a
+scratch folder and are not committed; opamp is benches/opamp.sp.
+
+1. **Core-point DC gain 59 dB with a plain NMOS mirror load.** Symptom: gain_core_db = 59.0 (opamp, tt),
+   buffers ~97 dB. Cause: the Kuijk network loads the output with tens of kOhm, so the second stage gives
+   only ~15 dB and the first stage (gm1 ~13 uS into ro of the NMOS load, ~30 MOhm) has to carry the rest.
+   A self-cascoded NMOS load (both gates on the diode, 32x W/L) did not help enough: the bottom device sat
+   in triode (Vds 0.16 V < Vdsat 0.21 V, op print). Fix: wide-swing cascode NMOS mirror biased by a
+   100 kOhm rppd between the cascode gates and the mirror gates (0.1 V across it), a wider input pair
+   (W/L 20) and a wider XM6: gain_core_db 76.5 (opamp, tt).
+
+2. **Buffer phase margin 54 deg.** Symptom: pm_buffer_hi_deg = 54.0 at 7.9 MHz (opamp, tt), 52.6 (ff_hot).
+   Cause: Rz = 10 kOhm left the compensation zero too high for the 0.6 pF load. Fix: Cc 0.3 pF, Rz 20 kOhm:
+   61-68 deg at 6.6-7.1 MHz over the three corners.
+
+3. **Operating point fails with op-amps in power-down at ss_cold.** Symptom: "Transient op failed, timestep
+   too small", singular matrix at xo*.nc (biasstart and pdo, ss_cold). Cause: in power-down the tail and
+   the mirror input of the op-amp floated between off devices, and nc (between Cc and an rppd Rz) was
+   tied to the circuit only through the rppd model (see 10). Fix: XMNT (tail) and XMNX (xa) to vss in
+   power-down.
+
+4. **Operating point fails with the bias in power-down at ss_cold** ("The temperature limiting function
+   received NaN", then gmin and source stepping fail; biasstart, ss_cold). Cause: npn13G2 self-heating
+   node at zero current and -40 C. Fix: selft=0 on the bias's npns (their self-heating at < 1 uA is
+   below 5 mK). The same message appears with the Kuijk network's npns (see the sensing core below).
+
+5. **Start-up latched in a forced state.** Symptom: IREF 11-19 uA, vcm at 2.6-3.5 V, su high at every
+   VDDA (biasvdd and biasstart, ss_cold and ff_hot). Cause: a strong injector (W/L 1/2) pulled vbp so low
+   that the sense stack (which must release the injector) ran out of headroom, while the I_P/4 pull-up of
+   su, a mirror of the forced cell, stayed strong: a second stable state. Fix: a long injector (two
+   0.5/10 devices in series) so a forced cell stays within the sense stack's headroom.
+
+6. **bias_ok high before the reference ran, and during a VDDA dip.** Symptoms: bias_ok rose 2.5 ns after
+   pd fell, before any current (a NOR of su and pd, with su held low in power-down; biasstart, tt);
+   bias_ok stayed at VDDA = 1.0 V during a dip, with IREF at 19 % (biasstart, tt and ss_cold); during the
+   100 us ramp bias_ok followed VDDA from 0 V. Causes: su held low in power-down; a stopped reference
+   leaves every node floating, so nothing pulled su up; bias_ok's pull-up did not depend on the
+   reference. Fixes: su held high in power-down (the injector path opened by pdb instead); a weak
+   always-on pull-up stack on su (W/L 0.3/600) and a headroom sense (I_P/2 through an npn on a weak NMOS
+   diode, taller than the cell) that trips before the cell degrades; bias_ok pulled up only by a copy of
+   the reference and held low by a weak NMOS otherwise. Now: bias_ok low during the dip at all corners,
+   rises on the ramp when the core bias reaches 90 % (tt: 62.7 us vs 62.4 us; ff_hot: 41.9 vs 42.3 us).
+
+7. **The core op-amp could not source the Kuijk load at ff_hot.** Symptom: gain_core_db 48.5, offset change
+   143 uV/V (opamp, ff_hot) with a ZTC Ib of 1.09 uA and 14 Ib in the second stage. Cause: the real Kuijk
+   network takes 8.1 / 10.7 / 14.7 uA at ss_cold / tt / ff_hot (it is PTAT over rppd), so a fixed
+   second-stage source must be sized for ff_hot, and 15-17 Ib in every op-amp breaks the 120 uA budget.
+   A half-PTAT, half-ZTC core Ib left only ~2 uA for XM6 and 58.8 dB at ff_hot (opamp, ff_hot). Fix: the
+   core outputs ib_c0..2 are a PTAT copy of I_P (same rppd as R_P1, 1.15x the PTAT branch), 12 Ib in the
+   second stage: 2-7 uA left for XM6 at every corner, gain_core_db 73.9 / 71.3 / 70.8.
+
+8. **The first point of a .dc sweep through the bias is not the circuit's state.** Symptom: at the first
+   point of `dc vac 2.7 3.6` the bias ran 50 % high (buffer currents 17.4 uA against 14.6 uA), whichever
+   end the sweep started from, and offset_uv_per_v read 50-150 uV/V (opamp and opztc, tt). The second
+   point was right. Fix: the sweep starts at 2.6 V and its first point is discarded; offset_uv_per_v
+   3.0 / 6.0 / 7.6 uV/V. The sweep still reads the core op-amp's current ~7 % below the transient at tt
+   (16.1-16.7 uA against 17.8 uA): not understood yet.
+
+9. **A scripted edit deleted most of tobrel_bias.** A python replace keyed on a comment string that also
+   appeared in the header and cut from there to the power-down section; signoff then refused the deck
+   ("nothing but cw_na is on the node na"). Restored from the copy signoff had left in
+   build/signoff/a2.sim.biasstart/.../cells.spice. Keep a copy in  before a structural edit.
+
+10. **Singular matrix at the compensation node.** Symptom: with the power-down clamps removed, 13 failed
+    operating points, "singular matrix: check node xf.x1.nc" and a gain of -198 dB (opamp, tt). Cause: nc
+    is tied to the circuit in DC only through Rz, and the rppd model (r3_cmc, which also warns "V(i2,c)
+    voltage is greater than specified by vmax") does not always give that node a usable conductance.
+    Fix: Rz is an NMOS in triode, gate on vdda (W/L 1/4.4, 18-22 kOhm over the corners).
+
+11. **Operating point of the bias together with op-amps fails at ss_cold, and the fallback is wrong.**
+    Symptom: dynamic gmin, true gmin and source stepping all fail, the transient op lands on a state with
+    the bias forced (129 uA instead of 82 uA for bias + six op-amps, vcm 0.17 V, the Kuijk-side current
+    1.9 uA instead of 0.8 uA); a transient from there relaxes to the right state within 100 us (biasdc,
+    biasrelax, c_v0_0, ss_cold). Each block alone converges; the two in one deck, even unconnected, do
+    not: it is the global gmin/source stepping, not an interaction. Fix in the decks: `.option
+    rshunt=1e12` (1 TOhm from every node to ground, at most pA): every operating point and every .dc
+    point converges at all three corners (biasdc, opamp). benches/opamp.sp carries it. Every deck that
+    solves an operating point of tobrel_bias with op-amps at ss_cold (drift, supply, loop, startup,
+    wakeup, powerdown, conversion) should carry it too, or the project's [spice] options.
+
+12. **No start on a power-up at -35 C, ss_cold, then "timestep too small".** Symptom: in the drift bench
+    (34 power-ups, benches/drift.sp) the power-ups at 0 C (without rshunt) or -35 C and 120 C (with
+    rshunt) aborted with "Timestep too small ... trouble with xbias.xq1" or "node pd" (a copy of the deck,
+    ss_cold). A single power-up at -35 C showed su creeping up at 15 mV/us, the cell off, vbp
+    following VDDA, until su passed the injector's threshold at 31 us and the run failed. Cause: the weak
+    pull-up of su (W/L 0.3/600) gave only nA at -40 C and 1.5-2.5 V. Fix: W/L 0.3/200 (four devices),
+    with the sense pull-down tripled (it must still hold su low at -40 C and 3.6 V) and the I_P/2 pull-up
+    (so the trip still comes before the reference has collapsed). The -35 C power-up then gives
+    V_REF = 1.0657 V; biasstart passes at all corners (start 0.17 / 0.91 / 0.19 us). Trade: the .dc VDDA
+    sweep (biasvdd, no rshunt) now shows bias_ok falling only at 1.0-1.3 V, below the cell's headroom;
+    the transient dip to 1.0 V still takes bias_ok low at every corner. The full drift bench was not
+    re-run with this version.
+
+## Sensing core (Kuijk network and core)
+- **Ratio far too high for this npn at 4 uA.** Symptom: V_REF drift +482 ppm/C with R_P2/R_P1 = 9.5
+  (dev run ddrift, tt, temporary op-amp). Cause: the npn13G2 unit carries 4 uA at V_BE = 0.705 V and a
+  PTAT-biased V_BE moves only about -1.1 mV/C, so the textbook ratio for 1.2 V over-compensates by
+  about 0.54 mV/C. Fix: R_P2/R_P1 = 26.5/4 = 6.625 units (V_REF about 1.07 V), from a sweep of the
+  ratio in quarter units (9.25..13.5 units -> -114..+69 ppm/C); one quarter unit is about 11 ppm/C,
+  so R_P2 holds a parallel pair (half unit) to reach +50 ppm/C at tt (ddrift tt 49.7, ss_cold 76.9,
+  ff_hot 77.2 ppm/C with the temporary op-amp).
+- **Core without start-up stalls.** Symptom: with the injection device disconnected and V_REF held
+  at 0 V for 20 us after pd release, the core whose offset points down stays at 58 mV
+  (dev run dkill, tt, copy without start-up); with the start-up both +5 mV and -5 mV cores reach
+  V_REF (1.025 / 1.111 V) at tt, ss_cold and ff_hot. Cause: with the diodes off, va = vb and the op-amp
+  sees only its offset. Fix: the start-up injects about 0.5 uA into node A until V_REF passes the
+  sense threshold (0.80-0.95 V seen at release), then turns off.
+- **The real op-amp is dead with both inputs near 0 V; a 0.5 uA injection into node A was not
+  enough.** Symptom: drift bench V_REF 0.019 V, va 72 mV, the op-amp's first-stage node o1 at
+  0.80 V holding the output low (b drift and dop2, tt, real tobrel_opamp and tobrel_bias). Cause:
+  the PMOS input pair needs about 0.3-0.4 V of common mode (its NMOS mirror input sits near
+  0.7 V), so with vb near 0 V the differential from the start-up never reaches the output. Fix:
+  two equal injectors of 8-12 uA, one into node A and one into the Q2 node below R_P1: both
+  diodes conduct, va and vb rise into the op-amp's input range and va - vb stays positive (by
+  at least V_T ln 8, the injection into Q2 not crossing R_P1). Checked with +5 and -5 mV in series
+  with the op-amp input, V_REF held at 0 V for 20 us after pd release: both start at tt, ss_cold,
+  ff_hot (dev run dkill).
+- **Release threshold too close to the stall point.** Symptom: with V_REF forced and swept, the
+  sense released at 0.60 V (tt) and 0.70 V (ss_cold) while the loop stalls against a 10 mV
+  offset up to 0.57 V and 0.69 V (dev run dsweep). Cause: sense NMOS w=1u l=2u too strong. Fix:
+  w=0.5u l=4u: release 0.68-0.76 V tt, 0.77-0.85 ss_cold, 0.54-0.63 ff_hot, sx still below 0.05 V
+  at V_REF = 0.95 V.
+- **Operating points of bias + cores fail or land in a dead state.** Symptom: .op and .dc ended
+  in 'temperature limiting function received NaN', gmin and source stepping failed, or V_REF at
+  14 mV (b dop2/dop4 ff_hot, supply ss_cold, drift ss_cold 1604 ppm/C). Cause: the bias and core
+  start-up loops make the DC problem multi-stable and the npn thermal nodes overflow in Newton
+  steps. Fix: drift and supply take every point from a power-up transient (as on silicon);
+  loop keeps an AC analysis and gets its operating point by ngspice's transient op
+  (`optran 0 0 0 50n 100u 0`), and prints the operating point it used.
+- **npn thermal node stalls the ramp.** Symptom: 'timestep too small' at xc2.xkj.xq2h at 32 us of
+  the VDDA ramp (startup, tt). Cause: npn13G2 self-heating node at near-zero current. Fix:
+  selft=0 on the nine Kuijk npn (the rise they leave out is 0.03 K, about 0.3 mV on V_REF).
+- **PWL with a missing value.** Symptom: V_BE/V_REF = 1.0006 at 3.6 V (supply, tt). Cause: the
+  VDDA PWL ended in a time with no value, VDDA collapsed after 200 us. Fix: full pairs.
+- **Ratio of waveforms divides by zero.** Symptom: 'argument out of range for divide' (supply,
+  ff_hot). Cause: v(vbe)/v(vref) over the whole transient, V_REF = 0 at t = 0. Fix: ratio of the
+  window means.
+- **Stand-in bias never ran.** Symptom: drift bench V_REF 0.61 V at every temperature, 2680 ppm/C
+  (dev run bstub drift, tt). Cause: the stand-in's pd switch PMOS had its gate on pdb (off when pd
+  is low), so the op-amp got no bias and only the start-up held V_REF up. Fix: gate on pd. (Stand-in
+  only; it shows that a dead op-amp leaves V_REF near 0.6 V with the start-up still injecting.)
+- **ngspice .control vectors are per plot.** Symptom: supply bench 'Bad syntax in .dc temp 10' and
+  invalid RHS (dev run bstub supply, tt). Cause: a `let` vector made after `op` is not seen from the
+  later dc plots, so `$&tlo` was empty. Fix: carry numbers between analyses in `set` variables.
+- **Floating drain stops the transient.** Symptom: 'Timestep too small, trouble with node
+  xn.xkj.nsu_dummy' (dev run bnosu dkill, ff_hot). Cause: the no-start-up test copy left the
+  injection device's drain floating. Fix: drain to vdda in that copy (test copy only).
+- **Loop measurement checked on a known loop.** tloop.sp: two-pole loop with a known answer;
+  the bench's Middlebrook double injection gives 32.45 deg at 82.5 MHz against 32.44 deg at 82.5 MHz
+  computed (tt).
+- **Transient power-ups stall in the bias block at some temperatures.** Symptom: 'timestep too
+  small, trouble with xbias.xq1' or 'node pd' in 2-27 of 34 power-ups of a transient drift
+  sweep (b drift, tt and ss_cold, VDDA ramps of 10-40 us, also pd release at full VDDA), and in
+  supply at every corner with tmax 1 us after the bias changed. Cause: numerical stall in the
+  bias block's npn / op-amp nodes on ramps (a's cells; not a circuit failure: the same points pass
+  with other steps). Fix taken: drift is a `.dc temp -40 125 5` with a .nodeset near the running
+  state (tt 45.2, ss_cold 64.7, ff_hot 32.9 ppm/C); supply is a transient with tmax 0.5 us, which
+  passes at all three corners. Both remain sensitive to the other blocks' numerics.
+- **Ratio retuned with the real op-amp and bias.** R_P2 = 26.5 units gave 66-67 ppm/C at tt
+  (b drift, tt); 26 units (6.5) gives 45.2 ppm/C at tt, inside the +40..+60 window of R5.
+- **Planted fault checked in a copy.** faultcopy with tests/faults/startup_inject_vb.patch
+  applied: startup.vref_min_v = 0.0032 V at ss_cold (missed), 1.0604 V tt and 1.0586 V ff_hot
+  (there the op-amp lifts vref on the ramp by itself); the real design 1.0604 / 1.0597 / 1.0586 V.
+
+## Modulator (mux, SC network, comparator, clock generator, level shifters)
+- **Clock generator: no operating point with the SPARSE solver.** Symptom: `Transient op failed,
+  timestep too small`, every node NaN, at tt (ss_cold and ff_hot fell back to a transient op).
+  Seen in dev_clk.sp at tt, and with the clock generator alone (ideal inputs). Cause: not
+  found for sure; gmin and source stepping both fail, itl1/gminsteps/rshunt/gmin changes do not
+  help, and no single gate is at fault (cutting the delay elements out moves it). Fix: `.option
+  klu` in the decks that hold the clock generator: dynamic gmin stepping then converges at once
+  (modconv, dev_clk). KLU breaks .noise (toolnotes), so no noise analysis in those decks.
+- **Whole modulator: no operating point with the integrator open.** Symptom: modconv at tt,
+  `Transient op failed`. Cause: at t = 0 with run = rst = 0, phi2 and the reset switch are open,
+  so the integrator's inverting input vg has no DC path: the op-amp runs open loop on a floating
+  gate node. Fix: the bench holds a_rst high from t = 0 (as the controller holds the modulator in
+  reset before a conversion); rst_r then closes the reset switch and the operating point exists.
+- **Comparator SR latch symmetric.** Symptom: operating point hard to find with the strobe low
+  (both NAND inputs high: a symmetric bistable pair). Fix: one pull-down of the latch 1.2 um
+  against 1 um, a defined power-up state (q = 0); no effect on a decision.
+- **Strobe held high while idle.** The first clock generator held strobe high whenever phi2 was
+  low, so with run = rst = 0 the StrongARM sat in evaluation at DC with equal inputs (a
+  metastable operating point). Fix: strobe = nor(phi2 delayed, not(run_r or rst_r), pd): the
+  comparator stays in reset unless phi2 phases run.
+- **Middlebrook bench: copies must share nothing but ideal supplies.** Symptom: modulator bench
+  at tt gave 0.1-4 degrees and a loop gain flattening at 0 dB, -180 degrees; a transient step of
+  the same follower rang by only 4 %. Cause: copy A (voltage injection) and copy B (current
+  injection, 1 A AC) shared the follower input node behind 20 kOhm; copy B's huge AC node
+  voltages coupled through the input gate into copy A. Fix: each copy has its own input sources
+  (inside the subcircuit); then 62-76 degrees at tt.
+- **Tian/Middlebrook sign convention checked** on a toy bilateral loop (tian_check.cir,
+  plain ngspice, no kit): Tv = -v(driver)/v(load) with the source + on the load side, Ti =
+  i(driver)/i(load) with the current injected into the driver side, T = (Tv Ti - 1)/(Tv + Ti + 2)
+  matches the return ratio of the controlled source to 0.001 dB.
+- **modconv at 1 ns time step: over 30 minutes.** Symptom: modconv tt timed out after 30 min
+  (`tran 1n 283u`: ngspice caps the internal step at the print step). Fix: `tran 10n 283u`; the
+  truncation-error control still resolves every edge (about 8 s of wall time per simulated us
+  at tt, so about 40 min for the 283 us bench).
+- **tobrel_bias stalls the modconv transient.** Symptom: `Timestep too small ... trouble with
+  xbias.xq1` (later, after the npn self-heating was turned off in tobrel_bias: `trouble with node
+  xbias.s1`) at 1-26 us, always about 30 ns after a rising CLK edge, when phi2 closes and the
+  followers take their kick; also with reltol 1e-3 (at 1 us) and with 10 pF more on vcm (at
+  4 us). Runs: dev_mc10, dev_profa, dev_profb at tt. Cause: inside tobrel_bias; the
+  right plate draws C_S (V_BE - bit V_REF), about +/-0.23 pC, from vcm in every phi1, about
+  +/-70 mV on its 3 pF, and vcm hangs on the bias core's PMOS gates (XMP7/XMP8 share vbp/vbc).
+  Work-around for the figures: dev_mcsi.sp, the same bench with a bias stand-in (resistive ib
+  sinks, vcm as 1.17 V behind 530 kOhm with 3 pF); the committed modconv keeps tobrel_bias.
+- **"timestep too small" at plain nodes too.** Symptom: with the bias stand-in the transient
+  still stopped (tt at 16.5 us, trouble with node a_on; ss_cold at 75 us, node a_clk). Fix:
+  `.option rshunt=1e12` (1 TOhm from every node to ground): the 30 us profile then runs through
+  at tt (dev_profa; a 2 ns maximum step, dev_profb, also works but 25 % slower). The likely
+  cause is the sampling cap with both plates on open switches in the non-overlap gaps and the
+  comparator nodes in reset; not proven. With tobrel_bias in the deck, ss_cold still stops at
+  11.5 us (trouble with xbias.xqd), run mcss.
+- **rshunt alone is not enough.** Symptom: dev_mcsi (stand-in bias, rshunt 1e12, 10 ns maximum
+  step) stopped at tt at 48 us, trouble with node a_clk, 26 ns after a rising edge: the moment
+  phi2 closes and C_S is thrown between two driven nodes. Fix tried: rshunt 1e12 and a 2 ns
+  maximum step together (`tran 10n 283u 0 2n`), dev_mcsi2; the committed modconv carries both.
+- **Partial results from the stopped runs** (the modulator itself works): dev_mcsi ss_cold ran
+  131 of 256 conversion cycles before it stopped: 68 ones against 131 x 0.62/1.20 = 67.68
+  (0.32 LSB), bitstream 1010... with an extra 1 every ~32 cycles; non-overlap 28.1 ns,
+  bottom-plate lead 4.66 ns, strobe 3.94 ns after phi2 opens and 24.1 ns before phi1e closes;
+  VDDA 40 uA without the bias. dev_mcsi tt ran 21 cycles: 11 ones against 10.85; first-cycle
+  non-overlap 23.8 ns, leads 4.1 ns, strobe 3.4 ns after phi2; VDDA 56 uA without the bias.
+- **First full conversion (tt, dev_mcsi2: bias stand-in, rshunt 1e12, 2 ns maximum step, 36 min
+  of wall time):** code 132 against 132.27 (0.27 LSB), code_fine -0.22 LSB, non-overlap 23.8 ns,
+  strobe 3.4 ns after phi2 opens, bottom-plate lead 4.1 ns. The committed modconv (real
+  tobrel_bias) has not yet run through at any corner.
+
+## Whole circuit and controller
+
+- **Operating point of the whole macro fails with everything in power-down.** Symptom: "Transient op
+  failed, timestep too small", the nodes behind the controller's bridges NaN (conversion, tt, first
+  run). Cause: at t = 0 with a_on low every analog branch is off and the op-amps, latches and the
+  npn thermal nodes have no defined state; gmin and source stepping both fail. Fix: the decks power
+  VDDA up from 0 V in 5 us with PD high, as a part is powered, and release PD at 20 us
+  (benches/conversion.sp, benches/powerdown.sp); the operating point at VDDA = 0 is trivial.
+- **Thresholds in .control do not see .param values.** Symptom: "vector vdd_core is not available"
+  and every meas on a_run failed (conversion, tt). Cause: {vdd_core} is substituted in the netlist
+  but not in .control lines. Fix: the meas thresholds are 0.5 V, inside the swing of the
+  controller's outputs at every VDD.
+- **The whole-circuit transient costs about 15 s of wall time per CLK cycle.** Symptom: the
+  conversion deck had not finished after 20 minutes (conversion, tt); a copy cut at 140 us took
+  16 minutes (SPARSE) for 51 clocked cycles. Cause: about 1300 accepted time points per cycle, 550
+  to 650 in the 50 ns after each clock edge, with about 560 PSP transistors and 200 resistor units
+  evaluated at every point (3 ms a Newton iteration); while the clock is stopped (WAKE) the steps
+  are long. XSPICE's bridges force trtol to 1 ("Reducing trtol to 1 for xspice 'A' devices"),
+  which `set xtrtol` undoes. Tried, each on a copy cut at 95 us: KLU (1.6 times faster than SPARSE,
+  kept in the deck), trtol 40 (no change: forced to 1), xtrtol 7 with reltol 2e-4 (1.35 times
+  fewer points), method=trap (1.1 times fewer), reltol 1e-3 (1.3 times fewer points). Every looser
+  setting stops with "timestep too small" in tobrel_bias (xbias.xq1, xbias.xqd, node xbias.s1)
+  within a few cycles, with or without rshunt=1e12 and with self-heating on or off in the bias. No
+  setting reached the 20 times that the 816-cycle run needs to fit in 10 minutes. The conversion
+  rows stay pending (signoff/pending) and the deck runs by `make convert`, outside CI.
+- **rshunt=1e12 for every deck breaks the supply bench.** Symptom: supply, tt, "timestep too small
+  ... xbias.xqd" at 36-71 us with rshunt=1e12 in the configuration's options; without it the bench
+  gives 0.0106 C/V. Fix: rshunt stays out of the common options; benches/opamp.sp, which needs it
+  for its ss_cold operating point, carries its own.
+- **vcm kicked by the sampling plate.** Symptom: vcm moved between 1.046 and 1.142 V within a cycle
+  (whole-circuit copy cut at 92 us, tt), and the modulator's own conversion with tobrel_bias stops
+  in the bias core. Cause: in phi1 the right plate of C_S sits on vcm while its left plate moves by
+  up to V_REF, so vcm gives or takes up to C_S V_REF = 0.23 pC each cycle; 3 pF let that be 70 mV,
+  and vcm hangs on the bias core's mirror gates. Fix: 20 pF on vcm (kick about 11 mV). With 10 pF
+  more on vcm the modulator's conversion still stopped (see the modulator notes); a vcm buffer is
+  the fix a layout revision should carry.
