@@ -278,7 +278,8 @@ class Benches(unittest.TestCase):
     def test_supply_missing_value_fails(self):
         self.write_supply((0.2, 0.6, 0.1))
         path = os.path.join(self.d, "supply.in")
-        lines = open(path).read().splitlines()
+        with open(path) as f:
+            lines = f.read().splitlines()
         with open(path, "w") as f:
             f.write("\n".join(l for l in lines if not l.startswith("r_thi2")) + "\n")
         r = run_cli("supply", self.d)
