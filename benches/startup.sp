@@ -10,6 +10,8 @@ Tobrel startup: bias and three sensing cores on a slow VDDA ramp, pd low
 .include spice/tobrel_kuijk.spice
 .include spice/tobrel_core.spice
 
+* KLU: two mismatch samples at ff_hot stop with SPARSE (design notes)
+.option klu
 vdda vdda 0 pwl(0 0 100u {vdd} 200u {vdd})
 rpd pd 0 1k
 * the pd route from its up-shifter, as in tobrel_analog (cw_pd)
@@ -36,7 +38,7 @@ cm_vbe2 vbe2 0 5f
 
 .control
 save v(vref0) v(vref1) v(vref2) i(vm0) i(vm1) i(vm2)
-tran 0.1u 200u
+tran 0.1u 200u 0 50n
 meas tran f0 find v(vref0) at=200u
 meas tran f1 find v(vref1) at=200u
 meas tran f2 find v(vref2) at=200u

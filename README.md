@@ -65,7 +65,7 @@ specification are held to the schematic until the layout exists; that item stays
 | powerdown_vdd_off (own row, R9) | <= 200 nA | 0.45 | 0.006 | 39.1 | met |
 | opamp_supply_offset (own row, R6) | <= 50 uV/V | 3.6 | 8.5 | 7.1 | met |
 | wakeup_mismatch (own row, 3 samples a corner) | < 50 us | 1.36-2.06 (9 runs, worst at ss_cold) | | | met |
-| startup_mismatch (own row, 5 samples a corner) | >= 0.9 V | 1.03-1.06 | 1.03-1.06 | 2 runs stop | open: 2 of 15 runs stop in ngspice |
+| startup_mismatch (own row, 5 samples a corner) | >= 0.9 V | 1.02-1.06 over the 14 runs that finish | 1 run stops | | open: 1 of 15 runs stops in ngspice |
 | conversion_typical, conversion_corners, active_current | <= 2 LSB, <= 120 uA | | | | open: not run in CI (hours per corner) |
 
 Not met or not run (all in signoff/pending, with the reason): the whole-circuit conversion rows
@@ -126,8 +126,9 @@ then `signoff run` on every configuration in signoff/:
   bias block gives the cores a PTAT copy, the followers and the integrator a ZTC one.
 - **The integrator takes the same bias as the followers** (about 15 uA each); more would break the
   120 uA active limit. The plan's 6 uA followers could not settle a kick to 0.1 mV in 100 ns.
-- **vcm carries 20 pF.** The sampling plate's right side sits on vcm in phi1 while its left side
-  moves by up to V_REF: up to 0.23 pC a cycle, zero on average.
+- **vcm is not buffered yet.** The sampling plate's right side sits on vcm in phi1 while its left
+  side moves by up to V_REF: up to 0.23 pC a cycle, zero on average, about 70 mV on the bias
+  block's 3 pF. A vcm buffer is the next change (signoff/pending, vcm_buffer).
 - **The controller counts at R1..RN.** It raises a_run at a rising edge R0; the clock generator
   retimes run, rst and sel to the falling edge, so exactly the N counted bits are the bits applied
   in N complete phi2 phases (R4). WAKE lasts 64 cycles after bias_ok rises, the counter held at

@@ -259,6 +259,11 @@ scratch folder and are not committed; opamp is benches/opamp.sp.
   within a few cycles, with or without rshunt=1e12 and with self-heating on or off in the bias. No
   setting reached the 20 times that the 816-cycle run needs to fit in 10 minutes. The conversion
   rows stay pending (signoff/pending) and the deck runs by `make convert`, outside CI.
+- **Start-up runs over mismatch stop at node pd.** Symptom: startup_mismatch, 2 of 15 runs
+  "timestep too small ... node pd" (ff_hot samples 1 and 5, 46-62 us into the ramp); 20 fF of
+  route on pd and a 0.2 us maximum step changed nothing. Fix tried: KLU and a 50 ns maximum step
+  in benches/startup.sp: both ff_hot samples then run (5 values 1.018-1.053 V), but ss_cold sample
+  2 stops the same way at 82 us. Cause not found; the row stays pending with 1 of 15.
 - **rshunt=1e12 for every deck breaks the supply bench.** Symptom: supply, tt, "timestep too small
   ... xbias.xqd" at 36-71 us with rshunt=1e12 in the configuration's options; without it the bench
   gives 0.0106 C/V. Fix: rshunt stays out of the common options; benches/opamp.sp, which needs it
@@ -267,6 +272,8 @@ scratch folder and are not committed; opamp is benches/opamp.sp.
   (whole-circuit copy cut at 92 us, tt), and the modulator's own conversion with tobrel_bias stops
   in the bias core. Cause: in phi1 the right plate of C_S sits on vcm while its left plate moves by
   up to V_REF, so vcm gives or takes up to C_S V_REF = 0.23 pC each cycle; 3 pF let that be 70 mV,
-  and vcm hangs on the bias core's mirror gates. Fix: 20 pF on vcm (kick about 11 mV). With 10 pF
-  more on vcm the modulator's conversion still stopped (see the modulator notes); a vcm buffer is
-  the fix a layout revision should carry.
+  and vcm hangs on the bias core's mirror gates. Tried: 20 pF on vcm (kick about 11 mV); the
+  modulator's own conversion with tobrel_bias then ran past 70 us at tt (it had stopped at 30 us),
+  but the supply bench (tt and one more corner) and the loop bench (tt) stopped in the bias block
+  in `signoff run`, so the bias is back at 3 pF. Not fixed: a low-impedance vcm buffer is the
+  change to make (signoff/pending, vcm_buffer).

@@ -19,7 +19,7 @@ machine (schematic: transistors before layout), unless another run is named.
 | R9 with VDD off, power-down could not be asserted | the power-down request crosses as a_on: a shifter input at 0 V reads power-down; the clock generator forces run = 0, sel = 000 under pd; project row powerdown_vdd_off | fixed | 0.45 / 0.006 / 39.1 nA |
 | R10 OSR change mid-round mixed lengths | OSR latched per round; a change aborts with no VALID; own test `make logic` (OSR change case) | fixed | logic: 0 failures |
 | R11 level shifters sized only at paired supply corners | current-limited tobrel_lvlup; row wakeup_time releases PD through it at VDDA 2.7 and 3.6 V, -40 and 125 C, at every corner (VDD 1.08 V at ss_cold, 1.32 V at ff_hot) | fixed | worst 2.20 us of 12 runs |
-| S1 the core's start-up had no supply, so starting hung on the op-amp's offset | tobrel_kuijk gains a vdda port and two injectors that drive the core until V_REF passes a sense threshold, then turn off; row startup; project rows startup_mismatch (5 fixed-seed samples a corner) and wakeup_mismatch (3 a corner); planted fault tests/faults/startup_inject_vb.patch (caught at ss_cold) | fixed; 2 of 15 mismatch start-up runs stop in ngspice (pending) | startup 1.059 V worst; mismatch 1.03-1.06 V; wake-up 2.06 us worst |
+| S1 the core's start-up had no supply, so starting hung on the op-amp's offset | tobrel_kuijk gains a vdda port and two injectors that drive the core until V_REF passes a sense threshold, then turn off; row startup; project rows startup_mismatch (5 fixed-seed samples a corner) and wakeup_mismatch (3 a corner); planted fault tests/faults/startup_inject_vb.patch (caught at ss_cold) | fixed; 1 of 15 mismatch start-up runs stops in ngspice (pending) | startup 1.059 V worst; mismatch 1.02-1.06 V; wake-up 2.06 us worst |
 | S2 loss of bias_ok turned off the bias that must raise it again | bias_ok low during a round sends the controller to WAKE with the analog kept on; own test `make logic` lets bias_ok rise only while a_on is high (case "VDDA dip") | fixed | logic: 0 failures |
 | S3 the +/-2 C row never read at a supply other than the trim supply | the error bench (not built yet) will trim at the corner's VDDA and read at 2.7 and 3.6 V with block parameters taken at each supply, reporting the worst as error.worst_c; written into its pending row | not built yet | — |
 | S4 the 64-cycle wake-up wait could run out before VDDA arrived | the wait counter is held at zero while bias_ok is low, so WAKE always lasts 64 cycles after bias_ok rises; own test `make logic` (case "late VDDA") | fixed | logic: 0 failures |
