@@ -2,6 +2,7 @@
 #   make rtl        compile the controller for ngspice's d_cosim (build/tobrel_ctrl.vvp)
 #   make convert    the main job: whole-circuit conversion at typical (transistors + controller);
 #                   hours on one thread (README, Status)
+#   make convert-core0  the same circuit cut after core 0's conversion (about 1 h 45 min)
 #   make modconv    the modulator alone converting fixed inputs at typical (about 40 minutes)
 #   make test       the project's own tests, then the sign-off run of every configuration
 #   make logic      the controller's directed self-checking bench in Icarus
@@ -12,7 +13,7 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl convert modconv test logic unit signoff clean
+.PHONY: all rtl convert convert-core0 modconv test logic unit signoff clean
 
 all: rtl
 
@@ -28,6 +29,9 @@ build/tobrel_ctrl_tb.vvp: rtl/tobrel_ctrl.sv tb/tobrel_ctrl_tb.sv
 
 convert: rtl
 	signoff sim benches/long.toml conversion --corner tt
+
+convert-core0: rtl
+	signoff sim benches/long.toml core0 --corner tt
 
 modconv:
 	signoff sim benches/long.toml modconv --corner tt

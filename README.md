@@ -67,6 +67,7 @@ specification are held to the schematic until the layout exists; that item stays
 | wakeup_mismatch (own row, 3 samples a corner) | < 50 us | 1.36-2.06 (9 runs, worst at ss_cold) | | | met |
 | startup_mismatch (own row, 5 samples a corner) | >= 0.9 V | 1.02-1.06 over the 14 runs that finish | 1 run stops | | open: 1 of 15 runs stops in ngspice |
 | conversion_typical, conversion_corners, active_current | <= 2 LSB, <= 120 uA | | | | open: not run in CI (hours per corner) |
+| whole circuit cut after core 0 (`make convert-core0`, not in CI) | <= 2 LSB, <= 120 uA | 0.75 LSB, 109.8 uA | | | shown at tt for core 0 only |
 
 Not met or not run (all in signoff/pending, with the reason): the whole-circuit conversion rows
 (conversion_typical, conversion_corners, active_current), the model's rows (error_after_trim,
@@ -142,6 +143,12 @@ then `signoff run` on every configuration in signoff/:
   cycle, so the 816 clocked cycles of the short mode take over three hours per corner, against
   10 minutes planned and CI's two hours in all. Looser tolerances stop with "timestep too small"
   in the bias block. docs/design-notes.md lists what was tried. Its rows stand in signoff/pending.
+- The whole circuit does convert: benches/conversion_core0.sp, the same deck cut after core 0
+  (`make convert-core0`, tt, schematic, 1 h 46 min on one thread on 2026-12-23), woke the macro
+  from power-down through the controller in d_cosim and converted core 0 at OSR = 3: 169 ones
+  counted at the controller's edges against 256 x 0.70292 / 1.0601 = 169.75, an error of
+  0.75 LSB (limit 2), with a mean VDDA current of 109.8 uA over the conversion (limit 120). Cores 1
+  and 2, the codes on the controller's outputs, VALID, and the other corners were not run.
 - The modulator's own conversion (benches/modconv.sp, `make modconv`) converted one core's fixed
   inputs at tt with a stand-in for the bias block: 0.27 LSB of code error, exactly 256 phi2
   phases while run was high, 23.8 ns of non-overlap (development run, schematic, 36 minutes). With

@@ -264,6 +264,11 @@ scratch folder and are not committed; opamp is benches/opamp.sp.
   route on pd and a 0.2 us maximum step changed nothing. Fix tried: KLU and a 50 ns maximum step
   in benches/startup.sp: both ff_hot samples then run (5 values 1.018-1.053 V), but ss_cold sample
   2 stops the same way at 82 us. Cause not found; the row stays pending with 1 of 15.
+- **First whole-circuit conversion, cut after core 0.** With the deck's own options (KLU,
+  reltol 1e-4, no rshunt, trtol forced to 1) the transient ran through: 365 us in 1 h 46 min at
+  tt (benches/conversion_core0.sp), 169 ones against 169.75 (0.75 LSB), 109.8 uA of VDDA over the
+  conversion. About 19 s of wall time per clocked cycle: the full 816-cycle deck would need about
+  4.5 h per corner.
 - **rshunt=1e12 for every deck breaks the supply bench.** Symptom: supply, tt, "timestep too small
   ... xbias.xqd" at 36-71 us with rshunt=1e12 in the configuration's options; without it the bench
   gives 0.0106 C/V. Fix: rshunt stays out of the common options; benches/opamp.sp, which needs it

@@ -8,7 +8,7 @@ machine (schematic: transistors before layout), unless another run is named.
 
 | finding | what shows it | status | figure |
 |---|---|---|---|
-| R1 sampling charge drawn from inside the Kuijk loop | the mux and two unity-gain followers stand between the cores and the SC network (spice/tobrel_modulator.spice); rows conversion_typical and conversion_corners (not run in CI: pending); the dedicated run printing the sampled V_BE and V_REF error per phase is not built yet (pending) | fixed in the circuit; not shown by a run yet | — |
+| R1 sampling charge drawn from inside the Kuijk loop | the mux and two unity-gain followers stand between the cores and the SC network (spice/tobrel_modulator.spice); the whole circuit cut after core 0 (`make convert-core0`, tt, not in CI) converts within 0.75 LSB of the same run's averaged V_BE/V_REF; rows conversion_typical and conversion_corners (not run in CI: pending); the dedicated run printing the sampled V_BE and V_REF error per phase is not built yet (pending) | fixed in the circuit; shown at tt for core 0 | 0.75 LSB (core 0, tt) |
 | R2 CLK entered VDDA with no level shifter | seventh tobrel_lvlup for a_clk; the controller gates the clock outside a round; row powerdown_current (CLK toggling at the pin, controller in d_cosim) | fixed | 38.3 nA at ff_hot |
 | R3 strobe raced the phi2 switches | clock generator order phi2e, phi2 open, then strobe; bit latch transparent only in phi1 (tobrel_sc); benches/modconv.sp prints the phase order and the non-overlap (development run at tt with a stand-in bias; not run in CI) | fixed in the circuit; shown at tt only | strobe 3.4 ns after phi2 opens, non-overlap 23.8 ns (tt) |
 | R4 counted bits and integrated charges could slip by one cycle | clock generator retimes run, rst and sel to the falling edge; the controller counts the N bits at R1..RN; own test `make logic` compares every code with the phases the VDDA stand-in integrated; modconv counted exactly 256 phi2 phases while run was high (tt, stand-in bias); rows conversion_* not run in CI | fixed | logic: 53 checks, 0 failed; n_phi2 = 256 |
