@@ -13,6 +13,9 @@ the script exits non-zero and prints no figure, so the run fails rather than pas
                 -> code_error_lsb = max_k |code_k - N*V_BE_k/V_REF_k|, supply_current_ua
     drift       drift.txt: temp vref0 vref1 vref2 (wrdata of a .dc temp sweep)
                 -> vref_ppm_per_c: worst core's box drift (max-min)/(mean*(Tmax-Tmin))*1e6
+    startup     startup.txt: time vref0 vref1 vref2 (wrdata of a slow VDDA ramp)
+                -> vref_min_v: the lowest core's V_REF at the end; settle{k}_us: when each core
+                   last left 1 mV of its final value (information)
     loop        loop.txt: frequency, real and imaginary parts of the loop gain T(jf)
                 -> pm_deg: 180 + phase of T at |T| = 1 (phase unwrapped from DC)
     modulator   mod_int.txt, mod_f0.txt, mod_f1.txt: loop gains of the integrator and the two
@@ -236,6 +239,16 @@ def bench_wakeup(d):
     return [("time_us", tw * 1e6), ("worst_core", k), ("vref_final_min_v", min(finals))]
 
 
+def bench_startup(d):
+    t, *vrefs = read_table(os.path.join(d, "startup.txt"), 4)
+    finals = [v[-1] for v in vrefs]
+    k, vmin = least(finals)
+    out = [("vref_min_v", vmin), ("lowest_core", k)]
+    out += [(f"vref{i}_v", f) for i, f in enumerate(finals)]
+    out += [(f"settle{i}_us", settle_time(t, v, 1e-3, 0.0) * 1e6) for i, v in enumerate(vrefs)]
+    return out
+
+
 def bench_conversion(d):
     names = ["n"] + [f"{q}{k}" for k in range(3) for q in ("vbe", "vref")] + ["idda"]
     names += [f"b{k}_{i}" for k in range(3) for i in range(12)]
@@ -291,7 +304,7 @@ def bench_supply(d):
         [(f"ratio{i}_c_per_v", x) for i, x in enumerate(per_core)]
 
 
-BENCHES = {"wakeup": bench_wakeup, "conversion": bench_conversion, "drift": bench_drift,
+BENCHES = {"startup": bench_startup, "wakeup": bench_wakeup, "conversion": bench_conversion, "drift": bench_drift,
            "loop": bench_loop, "modulator": bench_modulator, "supply": bench_supply}
 
 

@@ -1,9 +1,9 @@
 Tobrel startup: bias and three sensing cores on a slow VDDA ramp, pd low
 * VDDA ramps 0 -> vdd in 100 us, held to 200 us; pd tied low through 1 kOhm. Bias outputs
 * not used by the cores are loaded like op-amp ib pins; vref and vbe carry the mux gate load.
-* Prints: vref_min_v = lowest V_REF of the three cores at 200 us;
+* Prints (benches/measure.py startup): vref_min_v = lowest V_REF of the three cores at 200 us;
 *         settle{0,1,2}_us = last time each core's V_REF was 1 mV or more from its value at
-*         200 us (information); vref{0,1,2}_v at 200 us; core{0,1,2}_ua = each core's
+*         200 us (information); vref{0,1,2}_v at 200 us; the deck: core{0,1,2}_ua = each core's
 *         VDDA current (op-amp, ib and both branches), mean over 190-200 us (information).
 .include spice/tobrel_bias.spice
 .include spice/tobrel_opamp.spice
@@ -39,38 +39,17 @@ cm_vbe2 vbe2 0 5f
 .control
 save v(vref0) v(vref1) v(vref2) i(vm0) i(vm1) i(vm2)
 tran 0.1u 200u 0 50n
-meas tran f0 find v(vref0) at=200u
-meas tran f1 find v(vref1) at=200u
-meas tran f2 find v(vref2) at=200u
-let e0 = abs(v(vref0) - f0)
-let e1 = abs(v(vref1) - f1)
-let e2 = abs(v(vref2) - f2)
-meas tran t0 when e0=1m cross=last
-meas tran t1 when e1=1m cross=last
-meas tran t2 when e2=1m cross=last
-let vmin = f0
-if f1 < vmin
-  let vmin = f1
-end
-if f2 < vmin
-  let vmin = f2
-end
-let s0 = t0 * 1e6
-let s1 = t1 * 1e6
-let s2 = t2 * 1e6
+* benches/measure.py startup reads these: vref_min_v (the lowest core's V_REF at 200 us) and
+* each core's V_REF and settling time
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(vref0) v(vref1) v(vref2)
 meas tran i0 avg i(vm0) from=190u to=200u
 meas tran i1 avg i(vm1) from=190u to=200u
 meas tran i2 avg i(vm2) from=190u to=200u
 let c0 = i0 * 1e6
 let c1 = i1 * 1e6
 let c2 = i2 * 1e6
-echo "vref_min_v = $&vmin"
-echo "vref0_v = $&f0"
-echo "vref1_v = $&f1"
-echo "vref2_v = $&f2"
-echo "settle0_us = $&s0"
-echo "settle1_us = $&s1"
-echo "settle2_us = $&s2"
 echo "core0_ua = $&c0"
 echo "core1_ua = $&c1"
 echo "core2_ua = $&c2"

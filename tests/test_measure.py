@@ -204,6 +204,24 @@ class Benches(unittest.TestCase):
             self.assertAlmostEqual(fig["time_us"], 3.0 * math.log(fin / 1e-3), delta=0.1)
             self.assertEqual(fig["worst_core"], core)
 
+    def test_startup_lowest_core_both_orders(self):
+        # a dead core ends at 0.05 V: vref_min_v must show it, whichever core it is
+        for finals, core in (((1.06, 0.05, 1.05), 1), ((0.05, 1.06, 1.05), 0)):
+            t = [i * 0.1e-6 for i in range(2001)]
+            rows = [[x] + [f * min(1.0, x / 100e-6) for f in finals] for x in t]
+            write_table(os.path.join(self.d, "startup.txt"), ["time", "a", "b", "c"], rows)
+            r = run_cli("startup", self.d)
+            self.assertEqual(r.returncode, 0, r.stderr)
+            fig = figures(r.stdout)
+            self.assertAlmostEqual(fig["vref_min_v"], 0.05, places=6)
+            self.assertEqual(fig["lowest_core"], core)
+            self.assertAlmostEqual(fig["settle2_us"], 100.0, delta=0.2)
+
+    def test_startup_missing_fails(self):
+        r = run_cli("startup", self.d)
+        self.assertNotEqual(r.returncode, 0)
+        self.assertEqual(r.stdout, "")
+
     def test_wakeup_dead_core_fails(self):
         self.write_wakeup((1e-6, 1e-6, 1e-6), finals=(1.2, 0.0, 1.2))
         r = run_cli("wakeup", self.d)
