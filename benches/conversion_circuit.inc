@@ -59,7 +59,7 @@ cbit bit     0 10f
 cok  bias_ok 0 10f
 
 * ---- the analog macro ----
-* KLU: about 1.6 times faster than SPARSE on this circuit (docs/design-notes.md)
+* KLU: about 1.6 times faster than SPARSE on this circuit (doc/design-notes.md)
 .option klu
 
 x1 vdd vdda 0 a_clk a_on a_sel0 a_sel1 a_sel2 a_rst a_run bit bias_ok tobrel_analog

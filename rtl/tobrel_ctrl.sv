@@ -1,6 +1,6 @@
 // tobrel_ctrl: conversion controller of the Tobrel temperature sensor, 1.2 V core domain.
 //
-// Sequence (docs/blocks.md, README "How a conversion works"):
+// Sequence (doc/blocks.md, README "How a conversion works"):
 //   OFF    PD high (or reset): analog off (a_on = 0), no analog clock, codes kept, READY = 0.
 //   WAKE   PD low: analog on; wait until bias_ok has been high for 64 full cycles. The wait
 //          counter is held at zero while bias_ok is low, so a late VDDA still gets 64 cycles

@@ -110,7 +110,7 @@ then `signoff run` on every configuration in signoff/:
 | signoff/ | tobrel.toml (cells, benches, faults, own rows), tobrel.limits.toml (copy of the locked limits), pending |
 | tests/ | test_measure.py; cases/ (inputs written here), faults/ (planted faults) |
 | tools/ | gen_kuijk.py, the generator of spice/tobrel_kuijk.spice |
-| docs/ | blocks.md (ports and currents), datasheet.md, design-notes.md, review.md |
+| doc/ | blocks.md (ports and currents), datasheet.md, design-notes.md, review.md |
 
 ## Design choices and where they leave the plan
 
@@ -142,7 +142,7 @@ then `signoff run` on every configuration in signoff/:
   CLK cycle with about 560 PSP transistors and 200 resistor units: about 15 s of wall time per
   cycle, so the 816 clocked cycles of the short mode take over three hours per corner, against
   10 minutes planned and CI's two hours in all. Looser tolerances stop with "timestep too small"
-  in the bias block. docs/design-notes.md lists what was tried. Its rows stand in signoff/pending.
+  in the bias block. doc/design-notes.md lists what was tried. Its rows stand in signoff/pending.
 - The whole circuit does convert: benches/conversion_core0.sp, the same deck cut after core 0
   (`make convert-core0`, tt, schematic, 1 h 46 min on one thread on 2026-12-23), woke the macro
   from power-down through the controller in d_cosim and converted core 0 at OSR = 3: 169 ones
@@ -152,5 +152,5 @@ then `signoff run` on every configuration in signoff/:
 - The modulator's own conversion (benches/modconv.sp, `make modconv`) converted one core's fixed
   inputs at tt with a stand-in for the bias block: 0.27 LSB of code error, exactly 256 phi2
   phases while run was high, 23.8 ns of non-overlap (development run, schematic, 36 minutes). With
-  the real bias block the transient stops in the bias core; see docs/design-notes.md.
-- Review findings R1 to R11 and the second review's cases S1 to S4: docs/review.md.
+  the real bias block the transient stops in the bias core; see doc/design-notes.md.
+- Review findings R1 to R11 and the second review's cases S1 to S4: doc/review.md.
