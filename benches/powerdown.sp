@@ -11,6 +11,7 @@ Tobrel powerdown: VDDA current of the whole macro in power-down, from a transien
 .include spice/tobrel_opamp.spice
 .include spice/tobrel_kuijk.spice
 .include spice/tobrel_bias.spice
+.include spice/tobrel_vcm.spice
 .include spice/tobrel_mux.spice
 .include spice/tobrel_sc.spice
 .include spice/tobrel_comparator.spice
@@ -30,9 +31,9 @@ aadc [clk rst_n pd osr1 osr0 bit bias_ok] [d_clk d_rstn d_pd d_osr1 d_osr0 d_bit
 .model adc12 adc_bridge in_low={vdd_core/2} in_high={vdd_core/2}
 actrl [d_clk d_rstn d_pd d_osr1 d_osr0 d_bit d_ok]
 + [d_on d_aclk d_sel2 d_sel1 d_sel0 d_rst d_run
-+  c0_11 c0_10 c0_9 c0_8 c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0
-+  c1_11 c1_10 c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
-+  c2_11 c2_10 c2_9 c2_8 c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0
++  c0_13 c0_12 c0_11 c0_10 c0_9 c0_8 c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0
++  c1_13 c1_12 c1_11 c1_10 c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
++  c2_13 c2_12 c2_11 c2_10 c2_9 c2_8 c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0
 +  d_valid d_ready] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/tobrel_ctrl.vvp"]
 adac [d_on d_aclk d_sel0 d_sel1 d_sel2 d_rst d_run] [o_on o_clk o_sel0 o_sel1 o_sel2 o_rst o_run] dac12
