@@ -10,13 +10,15 @@ Tobrel drift: V_REF box-method drift of three sensing cores, -40 to 125 C
 * bias and core start-up loops end the operating point in NaN (npn thermal nodes) at ff_hot.
 * A dead core would show as a V_REF far from 1.06 V and a drift figure in the thousands.
 .include spice/tobrel_bias.spice
+.include spice/tobrel_vcm.spice
 .include spice/tobrel_opamp.spice
 .include spice/tobrel_kuijk.spice
 .include spice/tobrel_core.spice
 
 vdda vdda 0 {vdd}
 rpd pd 0 1k
-xbias vdda 0 pd ib0 ib1 ib2 ibf0 ibf1 ibi vcm bias_ok tobrel_bias
+xbias vdda 0 pd ib0 ib1 ib2 ibf0 ibf1 ibi ibv vcm_ref bias_ok tobrel_bias
+xvcm vdda 0 pd ibv vcm_ref vcm tobrel_vcm
 xlf0 ibf0 ibf0 vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlf1 ibf1 ibf1 vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xli  ibi  ibi  vdda vdda sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -35,7 +37,7 @@ cm_vbe2 vbe2 0 5f
 
 .nodeset v(vref0)=1.06 v(vref1)=1.06 v(vref2)=1.06 v(vbe0)=0.8 v(vbe1)=0.8 v(vbe2)=0.8 v(xc0.vb)=0.8 v(xc1.vb)=0.8 v(xc2.vb)=0.8 v(xc0.xkj.sy)={vdd} v(xc1.xkj.sy)={vdd} v(xc2.xkj.sy)={vdd} v(xc0.xkj.sx)=0 v(xc1.xkj.sx)=0 v(xc2.xkj.sx)=0
 .control
-save v(vref0) v(vref1) v(vref2)
+save v(vref0) v(vref1) v(vref2) v(vbe0) v(vbe1) v(vbe2) v(xc0.vb) v(xc1.vb) v(xc2.vb)
 dc temp -40 125 5
 * the sweep must reach both ends: 34 points from -40 to 125 C, else the figure is void
 let npts = length(v(vref0))
@@ -54,5 +56,12 @@ meas dc r2 find v(vref2) at=27
 echo "vref0_v = $&r0"
 echo "vref1_v = $&r1"
 echo "vref2_v = $&r2"
+* each core op-amp's input offset in its loop at 27 C, node A less node B, as the model takes it
+let da0 = (v(vbe0) - v(xc0.vb))*1e6
+let da1 = (v(vbe1) - v(xc1.vb))*1e6
+let da2 = (v(vbe2) - v(xc2.vb))*1e6
+meas dc offset0_uv find da0 at=27
+meas dc offset1_uv find da1 at=27
+meas dc offset2_uv find da2 at=27
 .endc
 .end

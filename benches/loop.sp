@@ -9,12 +9,14 @@ Tobrel loop: phase margin of one sensing core's loop, broken at the op-amp outpu
 * Prints: pm_deg = 180 + phase(T) at |T| = 1; crossover_hz, dc_gain_db and the operating
 *         point (vref_op_v, vbe_op_v: the loop must be running, not held at 0) as information.
 .include spice/tobrel_bias.spice
+.include spice/tobrel_vcm.spice
 .include spice/tobrel_opamp.spice
 .include spice/tobrel_kuijk.spice
 
 vdda vdda 0 {vdd}
 rpd pd 0 1k
-xbias vdda 0 pd ib0 ib1 ib2 ibf0 ibf1 ibi vcm bias_ok tobrel_bias
+xbias vdda 0 pd ib0 ib1 ib2 ibf0 ibf1 ibi ibv vcm_ref bias_ok tobrel_bias
+xvcm vdda 0 pd ibv vcm_ref vcm tobrel_vcm
 xl1  ib1  ib1  vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xl2  ib2  ib2  vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlf0 ibf0 ibf0 vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -12,6 +12,7 @@ modconv: whole modulator converting one core's fixed V_BE and V_REF (N = 256 aft
 .include spice/tobrel_lvlup.spice
 .include spice/tobrel_lvldn.spice
 .include spice/tobrel_bias.spice
+.include spice/tobrel_vcm.spice
 .include spice/tobrel_opamp.spice
 .include spice/tobrel_mux.spice
 .include spice/tobrel_sc.spice
@@ -65,7 +66,8 @@ crstb rstb 0 3f
 crunb runb 0 3f
 
 * ---- bias
-xbias va 0 pd ib_c0 ib_c1 ib_c2 ib_f0 ib_f1 ib_i vcm bias_ok tobrel_bias
+xbias va 0 pd ib_c0 ib_c1 ib_c2 ib_f0 ib_f1 ib_i ib_v vcm_ref bias_ok tobrel_bias
+xvcm va 0 pd ib_v vcm_ref vcm tobrel_vcm
 * the cores' op-amp ib pins, not simulated here: a diode-connected PMOS each
 xpc0 ib_c0 ib_c0 va va sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpc1 ib_c1 ib_c1 va va sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

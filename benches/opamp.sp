@@ -17,8 +17,8 @@ tobrel_opamp alone at its three operating points: sensing core, sampling buffer,
 vac vdda_c 0 {vdd}
 vpdb pdsb 0 0
 rpdb pdb pdsb 10k
-xb vdda_c 0 pdb ib_c ibd ibd ib_f ib_l ib_i vcm bias_ok tobrel_bias
-* the two unused core outputs sink into a stand-in of an op-amp's ib pin (0.9 V below vdda)
+xb vdda_c 0 pdb ib_c ibd ibd ib_f ib_l ib_i ibd vcm_ref bias_ok tobrel_bias
+* the two unused core outputs and the vcm driver's sink into a stand-in of an op-amp's ib pin (0.9 V below vdda)
 vdum vdda_c ibd 0.9
 
 * ---------------- core point: inputs at V_BE, out held at 1.19 V (V_REF) into the real Kuijk network

@@ -6,6 +6,7 @@ Tobrel startup: bias and three sensing cores on a slow VDDA ramp, pd low
 *         200 us (information); vref{0,1,2}_v at 200 us; the deck: core{0,1,2}_ua = each core's
 *         VDDA current (op-amp, ib and both branches), mean over 190-200 us (information).
 .include spice/tobrel_bias.spice
+.include spice/tobrel_vcm.spice
 .include spice/tobrel_opamp.spice
 .include spice/tobrel_kuijk.spice
 .include spice/tobrel_core.spice
@@ -16,7 +17,8 @@ vdda vdda 0 pwl(0 0 100u {vdd} 200u {vdd})
 rpd pd 0 1k
 * the pd route from its up-shifter, as in tobrel_analog (cw_pd)
 cpd pd 0 20f
-xbias vdda 0 pd ib0 ib1 ib2 ibf0 ibf1 ibi vcm bias_ok tobrel_bias
+xbias vdda 0 pd ib0 ib1 ib2 ibf0 ibf1 ibi ibv vcm_ref bias_ok tobrel_bias
+xvcm vdda 0 pd ibv vcm_ref vcm tobrel_vcm
 xlf0 ibf0 ibf0 vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlf1 ibf1 ibf1 vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xli  ibi  ibi  vdda vdda sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -10,13 +10,15 @@ Tobrel supply: supply sensitivity of V_BE/V_REF of three sensing cores, in C per
 *         of the mean V_BE and mean V_REF over each window;
 *         ratio{0,1,2}_c_per_v each core; dratio_dt_ppm = core 0's dr/dT in ppm of r per C.
 .include spice/tobrel_bias.spice
+.include spice/tobrel_vcm.spice
 .include spice/tobrel_opamp.spice
 .include spice/tobrel_kuijk.spice
 .include spice/tobrel_core.spice
 
 vdda vdda 0 pwl(0 0 100u 2.7 150u 2.7 200u 3.6 270u 3.6)
 rpd pd 0 1k
-xbias vdda 0 pd ib0 ib1 ib2 ibf0 ibf1 ibi vcm bias_ok tobrel_bias
+xbias vdda 0 pd ib0 ib1 ib2 ibf0 ibf1 ibi ibv vcm_ref bias_ok tobrel_bias
+xvcm vdda 0 pd ibv vcm_ref vcm tobrel_vcm
 xlf0 ibf0 ibf0 vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlf1 ibf1 ibf1 vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xli  ibi  ibi  vdda vdda sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -7,6 +7,7 @@ Tobrel wakeup: bias and three cores, loaded by the mux, released from power-down
 .include spice/tobrel_opamp.spice
 .include spice/tobrel_kuijk.spice
 .include spice/tobrel_bias.spice
+.include spice/tobrel_vcm.spice
 .include spice/tobrel_lvlup.spice
 .include spice/tobrel_mux.spice
 
@@ -19,7 +20,8 @@ ron a_on_src a_on 1k
 con a_on 0 5f
 xup vdd vdda 0 a_on on_h pd tobrel_lvlup
 
-xbias vdda 0 pd ib_c0 ib_c1 ib_c2 ib_f0 ib_f1 ib_i vcm bias_ok tobrel_bias
+xbias vdda 0 pd ib_c0 ib_c1 ib_c2 ib_f0 ib_f1 ib_i ib_v vcm_ref bias_ok tobrel_bias
+xvcm vdda 0 pd ib_v vcm_ref vcm tobrel_vcm
 xcore0 vdda 0 ib_c0 pd vref0 vbe0 tobrel_core
 xcore1 vdda 0 ib_c1 pd vref1 vbe1 tobrel_core
 xcore2 vdda 0 ib_c2 pd vref2 vbe2 tobrel_core

@@ -1,45 +1,10 @@
-* tobrel_bias: self-biased ZTC current reference with start-up, vcm and bias_ok (Tobrel, IHP SG13G2).
-*
-* Ports: vdda vss pd ib_c0 ib_c1 ib_c2 ib_f0 ib_f1 ib_i vcm bias_ok
-*   ib_c0..2  sink ~1.18 uA PTAT (tt; 0.80 at ss_cold, 1.76 at ff_hot) from the ib pin of each core
-*             op-amp (cascoded NMOS outputs): the core op-amp's output source (12 Ib) must carry the
-*             Kuijk network's branches (8-15 uA over the corners, PTAT over rppd like I_P) with
-*             2-7 uA left for its second stage, which sets the core's DC gain
-*   ib_f0,1   sink IREF from the ib pin of each sampling buffer
-*   ib_i      sinks IREF from the integrator op-amp's ib pin (its 17 uA settle C_I well within
-*             480 ns; a larger share would break the 120 uA budget, see runs/a/notes.md)
-*   vcm       ~1.17 V: I_P + I_C (~1.9 uA) into R3, a ratio of rppd to R1 and R2, so its level holds
-*             over the res corners; decoupled by 3 pF cap_cmim for the SC network's right plate
-*   bias_ok   VDDA-level logic, high only while the reference runs; low in power-down
-*   pd        VDDA-level power-down, high = off: every branch, the start-up and every output at zero
-* Current (tt): PTAT cell 2 x 0.62 uA, CTAT branch 1.2 uA, IREF summing branch 0.9 uA, PTAT
-*   branch 1.0 uA, vcm 1.9 uA, sense and bias_ok stages < 1 uA: 7.6 uA of its own (6.2 at
-*   ss_cold, 9.3 at ff_hot; the outputs are the op-amps').
-* Sized for: IREF flat within +-1.5 % from -40 to 125 C (ZTC at 27 C); start within 5 us of pd
-*   falling and on a 100 us VDDA ramp; bias_ok low whenever VDDA is below the cell's headroom;
-*   power-down leakage < 30 nA at ff_hot. Development runs (runs/a, tt / ss_cold / ff_hot): IREF
-*   0.986 / 0.888 / 1.093 uA, -40..125 C within 0.974-0.995 uA at tt; bias_ok 0.17 / 0.91 / 0.19 us
-*   after pd falls; on a 100 us ramp the core Ib reaches 90 % at 41.5 / 47.8 / 34.6 us and bias_ok
-*   rises after it; power-down 0.4 / 0.0 / 1.3 nA; vcm 1.168 / 1.141 / 1.192 V.
-*
-* How it works: a Delta-V_BE cell (Q1 1x, Q2 8x, matched NMOS MN1/MN2 force V(na) = V(nb)) sets
-* I_P = V_T ln8 / R1 (PTAT; it has only two states, off and running, so the start-up is simple).
-* MN3 copies V(na) = V_BE1 (same current density as MN1 at 27 C) onto R2: I_C ~ V_BE/R2 (CTAT).
-* IREF = (I_P + I_C)/2 is copied into a cascoded NMOS mirror; R2/R1 is set for zero slope at 27 C.
-* The core outputs are PTAT copies of I_P instead (see the PTAT branch below).
-* Start-up: node su is held high in power-down and pulled up by a weak PMOS stack and by I_P/2; it
-* is pulled down by 3x a sense current that flows only while the cell runs with headroom (I_P/2
-* through an npn + weak NMOS diode stack, taller than the cell's side A). While su is high, MSU3 pulls the
-* PMOS gate vbp down; once the reference runs su falls and MSU3 turns off. bias_ok is pulled up by
-* a copy of the reference itself, opened by su low, so it cannot rise before the reference runs;
-* when VDDA sags below the cell's headroom the sense current collapses first, su rises, bias_ok
-* falls and the start-up re-arms by itself.
+* tobrel_bias: self-biased ZTC current reference with start-up, vcm_ref and bias_ok (Tobrel, IHP SG13G2).
 
-.subckt tobrel_bias vdda vss pd ib_c0 ib_c1 ib_c2 ib_f0 ib_f1 ib_i vcm bias_ok
+.subckt tobrel_bias vdda vss pd ib_c0 ib_c1 ib_c2 ib_f0 ib_f1 ib_i ib_v vcm_ref bias_ok
 
-* ---- Delta-V_BE PTAT cell, 0.62 uA a branch. Every npn here has selft=0: at these currents its
-*      self-heating is below 5 mK, and with the thermal node on, the power-down operating point at
-*      -40 C fails (NaN in the npn's temperature limiter at zero current; opamp and bias benches)
+* Delta-V_BE PTAT cell, 0.62 uA a branch. Every npn here has selft=0: at these currents its
+* self-heating is below 5 mK, and with the thermal node on, the power-down operating point at
+* -40 C fails (NaN in the npn's temperature limiter at zero current; opamp and bias benches)
 XMP1 vgn vbp vdda vdda sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * mirror into side A; long for output resistance (its Vsd follows vdda)
 XMP2 vbp vbp vdda vdda sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -59,31 +24,31 @@ XQ2F nq nq vss vss npn13G2 Nx=1 selft=0
 XQ2G nq nq vss vss npn13G2 Nx=1 selft=0
 XQ2H nq nq vss vss npn13G2 Nx=1 selft=0
 
-* ---- CTAT branch: V_BE1 copied by MN3 onto R2
+* CTAT branch: V_BE1 copied by MN3 onto R2
 XMP5 vbc vbc vdda vdda sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMN3 vbc vgn nc vss sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
 * 2x MN1 for ~2x its current: about the same density as MN1 at 27 C, so V(nc) ~ V_BE1
 XR2 nc vss vss rppd w=0.5u l=1063u b=0
 * R2 ~550 kOhm: I_C ~ V_BE/R2 ~1.2 uA; R2/R1 sets zero slope of I_P + I_C at 27 C
 
-* ---- IREF = (I_P + I_C)/2 summed into a cascoded NMOS mirror (cascode biased by RN: 0.1 V)
+* IREF = (I_P + I_C)/2 summed into a cascoded NMOS mirror (cascode biased by RN: 0.1 V)
 XMP3 gna vbp vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP6 gna vbc vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRN gna gnb vss rppd w=0.5u l=190u b=0
 XMNR yr gnb vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNRC gnb gna yr vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* ---- PTAT branch for the cores: 1.5 I_P into a second cascoded NMOS mirror. A core op-amp's output
-*      source (12 Ib) must carry the Kuijk network's branches, which are PTAT over rppd like I_P,
-*      so a PTAT Ib follows that load over temperature and resistor corner (a ZTC Ib would need
-*      15-17 Ib in every op-amp and break the 120 uA budget)
+* PTAT branch for the cores: 1.5 I_P into a second cascoded NMOS mirror. A core op-amp's output
+* source (12 Ib) must carry the Kuijk network's branches, which are PTAT over rppd like I_P,
+* so a PTAT Ib follows that load over temperature and resistor corner (a ZTC Ib would need
+* 15-17 Ib in every op-amp and break the 120 uA budget)
 XMP9 gnp vbp vdda vdda sg13_hv_pmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XRNP gnp gnpb vss rppd w=0.5u l=190u b=0
 XMNP ypr gnpb vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNPC gnpb gnp ypr vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* ---- outputs: each a separate cascoded copy; cores 1.15 x the PTAT branch (~1.18 uA at tt),
-*      buffers and integrator IREF (~1.0 uA ZTC)
+* outputs: each a separate cascoded copy; cores 1.15 x the PTAT branch (~1.18 uA at tt),
+* buffers and integrator IREF (~1.0 uA ZTC)
 XMOC0 yc0 gnpb vss vss sg13_hv_nmos w=4.6u l=4u ng=1 as=1.56p ad=1.56p ps=9.88u pd=9.88u
 XMOC0C ib_c0 gnp yc0 vss sg13_hv_nmos w=9.2u l=1u ng=1 as=3.13p ad=3.13p ps=19.08u pd=19.08u
 XMOC1 yc1 gnpb vss vss sg13_hv_nmos w=4.6u l=4u ng=1 as=1.56p ad=1.56p ps=9.88u pd=9.88u
@@ -96,43 +61,48 @@ XMOF1 yf1 gnb vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 XMOF1C ib_f1 gna yf1 vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMOI yi gnb vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMOIC ib_i gna yi vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* vcm driver: IREF/2, its tail a multiple of it
+XMOV yv gnb vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOVC ib_v gna yv vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* ---- vcm = (I_P + I_C) x R3 (a ratio of rppd to R1, R2), decoupled
-XMP7 vcm vbp vdda vdda sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP8 vcm vbc vdda vdda sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XR3 vcm vss vss rppd w=0.5u l=1202u b=0
-XCV vcm vss cap_cmim w=44.7u l=44.7u
-* 3 pF. In phi1 the sampling plate's left side moves by up to V_REF while its right side sits on
-* vcm, so each cycle vcm gives or takes up to C_S*V_REF = 0.23 pC (zero on average), about 70 mV
-* here: a vcm buffer is still to come (signoff/pending, design notes)
+* vcm_ref = (I_P + I_C) x R3 (a ratio of rppd to R1, R2); only the vcm driver's gate loads it
+XMP7 vcm_ref vbp vdda vdda sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMP8 vcm_ref vbc vdda vdda sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XR3 vcm_ref vss vss rppd w=0.5u l=1202u b=0
+XCV vcm_ref vss cap_cmim w=44.7u l=44.7u
+* 3 pF: each kick reaches this node through the driver's input gate, and what leaks through R3
+* before the driver's tail returns stays as an error; it falls with the square of this cap
 
-* ---- start-up and running sense
+* start-up: su is pulled up by a weak always-on stack and pulled down by XMSD, whose gate is the
+* cell's own vgn (about 1.4 V once any current flows, 0 V when stopped); while su is high the
+* injector pulls vbp down. No copy of the cell current pulls su up, so a forced cell cannot hold
+* its own start-up on
 XMSU1A s1 vss vdda vdda sg13_hv_pmos w=0.3u l=50u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMSU1B s2 vss s1 vdda sg13_hv_pmos w=0.3u l=50u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMSU1C s3 vss s2 vdda sg13_hv_pmos w=0.3u l=50u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMSU1D su vss s3 vdda sg13_hv_pmos w=0.3u l=50u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-* always-on weak pull-up of su, W/L = 0.3/200 (< 0.1 uA, a few nA at VDDA = 1 V): the only thing that
-* still acts once a stopped reference leaves every node floating (power-up ramp, deep dips)
-* headroom sense: a copy of I_P/2 into an npn diode on a weak NMOS diode (W/L = 1/40), a stack
-* taller than the cell's side A, so its current collapses before the cell's does when VDDA sags
+XMSD su vgn vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSU3 vbp su si vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSU4 si pdb vss vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* headroom sense for bias_ok: a copy of I_P/2 into an npn diode on a weak NMOS diode, a stack
+* taller than the cell's side A, so its current collapses before the cell's when VDDA sags;
+* okn is pulled down by 3x the sense current and up by I_P/2 and a weak stack (off: okn high)
 XMDP dd vbp vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XQD dd dd dm vss npn13G2 Nx=1 selft=0
 XMDN dm dm vss vss sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSU2 su dm vss vss sg13_hv_nmos w=1.5u l=20u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* pulls su down with 3x the sense current (~0.9 uA) while the reference runs with headroom
-XMSP su vbp vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* pulls su up with I_P/2: with the weak pull-up it wins once the sense current falls to ~1/3
-XMSU3 vbp su si vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* injector: pulls the PMOS gates down while su is high; long (with XMSU4, a few uA at most) so a
-* forced cell stays within the sense stack's headroom and the sense can release it
-XMSU4 si pdb vss vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* opens the injector path in power-down, where su is held high
+XMSU2 okn dm vss vss sg13_hv_nmos w=1.5u l=20u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMSP okn vbp vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMKU1A o1 vss vdda vdda sg13_hv_pmos w=0.3u l=50u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMKU1B o2 vss o1 vdda sg13_hv_pmos w=0.3u l=50u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMKU1C o3 vss o2 vdda sg13_hv_pmos w=0.3u l=50u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMKU1D okn vss o3 vdda sg13_hv_pmos w=0.3u l=50u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
-* ---- bias_ok: pulled up only by a copy of the reference (I_P/2, through XMOK2 that su low opens),
-*      pulled down by su or pd, and held low by a weak always-on NMOS while the reference is off
+* bias_ok: pulled up only by a copy of the reference (I_P/2, through XMOK2 that okn low opens),
+* pulled down by okn or pd, and held low by a weak always-on NMOS while the reference is off
 XMOK1 okm vbp vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMOK2 bias_ok su okm vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMOK3 bias_ok su vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMOK2 bias_ok okn okm vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMOK3 bias_ok okn vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMOK4 bias_ok pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMOKWA bias_ok vdda k1 vss sg13_hv_nmos w=0.3u l=50u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XMOKWB k1 vdda k2 vss sg13_hv_nmos w=0.3u l=50u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
@@ -144,7 +114,7 @@ XMOKWG k6 vdda k7 vss sg13_hv_nmos w=0.3u l=50u ng=1 as=0.10p ad=0.10p ps=1.28u 
 XMOKWH k7 vdda vss vss sg13_hv_nmos w=0.3u l=50u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 * weak pull-down, W/L = 0.3/400 (tens of nA against the 0.3 uA copy)
 
-* ---- power-down: PMOS gates and su to vdda, NMOS gates and the sense stack to vss
+* power-down: PMOS gates, su and okn to vdda, NMOS gates and the sense stack to vss
 XMIP pdb pd vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMIN pdb pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPD1 vbp pdb vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -157,9 +127,10 @@ XMND7 gnpb pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XMND5 dd pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * defines the sense stack in power-down (its npn would otherwise float at zero current)
 XMPD4 su pdb vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* su high in power-down: bias_ok can only rise after the reference has pulled su down
+XMPD5 okn pdb vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* su high in power-down: the injector fires as soon as pd falls
 
-* ---- estimated wire loads (removed when the block is drawn)
+* estimated wire loads (removed when the block is drawn)
 cw_vbp vbp vss 3f
 cw_vgn vgn vss 3f
 cw_vbc vbc vss 2f
@@ -185,8 +156,14 @@ cw_ib_c2 ib_c2 vss 5f
 cw_ib_f0 ib_f0 vss 5f
 cw_ib_f1 ib_f1 vss 5f
 cw_ib_i ib_i vss 5f
-cw_vcm vcm vss 5f
+cw_vcm_ref vcm_ref vss 3f
+cw_yv yv vss 1f
+cw_ib_v ib_v vss 5f
 cw_su su vss 1f
+cw_okn okn vss 1f
+cw_o1 o1 vss 1f
+cw_o2 o2 vss 1f
+cw_o3 o3 vss 1f
 cw_si si vss 1f
 cw_s1 s1 vss 1f
 cw_s2 s2 vss 1f
