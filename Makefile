@@ -1,19 +1,19 @@
 # Tobrel: build, the main job and the tests.
 #   make rtl        compile the controller for ngspice's d_cosim (build/tobrel_ctrl.vvp)
-#   make convert    the main job: whole-circuit conversion at typical (transistors + controller);
-#                   hours on one thread (README, Status)
-#   make convert-core0  the same circuit cut after core 0's conversion (about 1 h 45 min)
+#   make convert    the main job: whole-circuit conversion at typical (transistors + controller)
 #   make modconv    the modulator alone converting fixed inputs at typical (about 40 minutes)
 #   make test       the project's own tests, then the sign-off run of every configuration
 #   make logic      the controller's directed self-checking bench in Icarus
 #   make unit       tests of the project's measurement code (benches/measure.py)
 #   make signoff    signoff run on each configuration in signoff/
+#   make layout     the drawn leaves' GDS (build/layout/) and their pictures (doc/)
+#   make crossings  each block's shortest bench at the corner crossings (benches/crossings.toml)
 
 IVERILOG ?= iverilog
 VVP      ?= vvp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl convert convert-core0 modconv test logic unit signoff clean
+.PHONY: all rtl convert modconv test logic unit signoff layout crossings clean
 
 all: rtl
 
@@ -27,11 +27,21 @@ build/tobrel_ctrl_tb.vvp: rtl/tobrel_ctrl.sv tb/tobrel_ctrl_tb.sv
 	@mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $^
 
-convert: rtl
-	signoff sim benches/long.toml conversion --corner tt
+layout: build/layout/tobrel_opamp.gds build/layout/tobrel_kuijk.gds
 
-convert-core0: rtl
-	signoff sim benches/long.toml core0 --corner tt
+build/layout/tobrel_opamp.gds: layout/tobrel_opamp.py
+	klayout -zz -r $<
+
+build/layout/tobrel_kuijk.gds: layout/tobrel_kuijk.py layout/tobrel_opamp.py
+	klayout -zz -r $<
+
+convert: rtl
+	signoff sim signoff/tobrel.toml conversion --corner tt
+
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_bcs,ff_hot_wcs
+crossings: rtl
+	signoff sim benches/crossings.toml opamp drift loop startup wakeup powerdown modulator race sample \
+	  --corner $(CROSSINGS) --out build/crossings
 
 modconv:
 	signoff sim benches/long.toml modconv --corner tt
@@ -40,7 +50,7 @@ logic: build/tobrel_ctrl_tb.vvp
 	$(VVP) -n $< | tee build/logic.log
 	@grep -q '^failures = 0$$' build/logic.log
 
-signoff: rtl
+signoff: rtl layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 unit:

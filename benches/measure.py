@@ -9,8 +9,17 @@ the script exits non-zero and prints no figure, so the run fails rather than pas
     wakeup      wakeup.txt: time vref0 vref1 vref2 (wrdata); wakeup.in: t_rel
                 -> time_us: last instant any V_REF is more than 1 mV from its final value,
                    after the release; every core must have started (final V_REF >= 0.9 V)
-    conversion  conversion.in: codes as bits, each core's averaged V_BE and V_REF, current
-                -> code_error_lsb = max_k |code_k - N*V_BE_k/V_REF_k|, supply_current_ua
+    conversion  conversion.in: n, temp, the three codes as bits; conversion.txt: time, a_run,
+                valid, a_sel0 (1.2 V), run, phi2, bit, vo, vcm (VDDA side), vbe0, vref0 ..
+                vbe2, vref2, qdda (VDDA charge over 10 nF), vdd, vdda, vbe_f, vref_f, vg,
+                vbe_k, vref_k (wrdata)
+                -> code_error_lsb = max_k |code_k - N*V_BE_k/V_REF_k| (averages over core k's
+                   conversion); fine_error_c = max_k |mu_k - V_BE_k/V_REF_k| / |dr/dT| with
+                   mu = (code + (u_N - u_0) C_I/(C_S V_REF))/N, u = vo - vcm just before the
+                   first phi2 closes and the last one opens; phase_count_error = max_k
+                   |phases_k - N| + |code_k - applied ones_k|; supply_current_ua from a_run's
+                   first rise to VALID; vo at the end of WAKE and of each settle, the
+                   followers' and the virtual ground's mean offsets (information)
     drift       drift.txt: temp vref0 vref1 vref2 (wrdata of a .dc temp sweep)
                 -> vref_ppm_per_c: worst core's box drift (max-min)/(mean*(Tmax-Tmin))*1e6
     startup     startup.txt: time vref0 vref1 vref2 (wrdata of a slow VDDA ramp)
@@ -18,8 +27,20 @@ the script exits non-zero and prints no figure, so the run fails rather than pas
                    last left 1 mV of its final value (information)
     loop        loop.txt: frequency, real and imaginary parts of the loop gain T(jf)
                 -> pm_deg: 180 + phase of T at |T| = 1 (phase unwrapped from DC)
-    modulator   mod_int.txt, mod_f0.txt, mod_f1.txt: loop gains of the integrator and the two
-                followers, as for loop -> pm_deg: the least of the three
+    modulator   mod_int.txt, mod_rst.txt, mod_p1.txt, mod_f0.txt, mod_f1.txt: loop gains of the
+                integrator (phi2, reset, phi1) and the two followers, as for loop
+                -> pm_deg: the least of the five
+    race        race.in: vdda, copies; race.txt: time, then per copy run, rst, sel0..2 and
+                p1e, p1, p2e, p2, strobe (wrdata, one time column)
+                -> margin_ns: least time between a control change and a phase edge, every
+                   copy; nonoverlap_ns, bottom_plate_lead_ns, strobe_after_phi2_ns,
+                   strobe_before_phi1e_ns: the least over every edge
+    sample      sample.in: t_change, t_static; sample.txt: time, p1e, p2e, lp, rp, vbe_f, vref_f, vg,
+                vcm, vbe0, vref0, vdda (wrdata)
+                -> error_uv: worst |v(lp) - v(rp)| error when the right plate opens (p1e: against
+                   v(vbe_f) - v(vcm), p2e: against v(vref_f) - v(vg) or -v(vg)), taken against
+                   the static values at t_static; vcm_error_uv at the same instants;
+                   disturb_vbe_mv, disturb_vref_mv: core 0's largest move after t_change
     supply      supply.in: v_lo, v_hi, t_lo, t_hi and, per core k, V_BE/V_REF at each supply
                 (r_vlo k, r_vhi k) and at each temperature (r_tlo k, r_thi k)
                 -> ratio_c_per_v: worst core's |change of V_BE/V_REF| per volt of VDDA,
@@ -225,6 +246,90 @@ def phase_margin(freq, re, im):
     raise MeasureError("phase_margin: |T| never falls through 1")
 
 
+def crossings(t, v, level):
+    """Times at which v crosses level, each with +1 (rising) or -1 (falling), interpolated."""
+    if len(t) != len(v) or len(t) < 2:
+        raise MeasureError("crossings: unequal or short vectors")
+    out = []
+    for i in range(len(t) - 1):
+        a, b = v[i] - level, v[i + 1] - level
+        if (a < 0 <= b) or (a >= 0 > b):
+            frac = a / (a - b)
+            out.append((t[i] + frac * (t[i + 1] - t[i]), 1 if b >= 0 else -1))
+    return out
+
+
+def last_before(edges, t):
+    """The last (time, direction) of edges before t, or None."""
+    best = None
+    for e in edges:
+        if e[0] < t:
+            best = e
+        else:
+            break
+    return best
+
+
+def first_after(edges, t, direction):
+    """Time of the first edge of the given direction after t, or None."""
+    for e in edges:
+        if e[0] > t and e[1] == direction:
+            return e[0]
+    return None
+
+
+def race_figures(t, controls, phases, level):
+    """Timing of one clock generator from its waveforms.
+
+    controls: list of control waveforms (run, rst, sel...); phases: p1e, p1, p2e, p2, strobe.
+    Returns margin (least |t_change - t_edge| over every control change and phase edge),
+    nonoverlap (least time from a late phase opening to the other early phase closing),
+    lead (least time from an early phase opening to its late phase opening), and the strobe's
+    least delay after phi2 opens and least lead before phi1e closes, with the phi2 and strobe
+    pulse counts.
+    """
+    ctl = [c for v in controls for c in crossings(t, v, level)]
+    p1e, p1, p2e, p2, strobe = (crossings(t, v, level) for v in phases)
+    edges = p1e + p1 + p2e + p2 + strobe
+    if not ctl:
+        raise MeasureError("race: no control changes")
+    if not p2 or not strobe:
+        raise MeasureError("race: the phases or the strobe never switch")
+    margin = min(abs(c[0] - e[0]) for c in ctl for e in edges)
+    gaps, leads, after, before = [], [], [], []
+    for late, early, wave in ((p1, p2e, phases[1]), (p2, p1e, phases[3])):
+        for tc, d in early:
+            if d != 1:
+                continue
+            prev = last_before(late, tc)
+            closed = prev[1] == 1 if prev is not None else wave[0] >= level
+            if closed:
+                raise MeasureError(f"race: phases overlap at {tc * 1e6:.4f} us")
+            if prev is not None:
+                gaps.append(tc - prev[0])
+    for early, late in ((p1e, p1), (p2e, p2)):
+        for tc, d in early:
+            if d == -1:
+                nxt = first_after(late, tc, -1)
+                if nxt is not None:
+                    leads.append(nxt - tc)
+    for tc, d in strobe:
+        if d != 1:
+            continue
+        prev = last_before(p2, tc)
+        if prev is None or prev[1] != -1:
+            raise MeasureError(f"race: strobe at {tc * 1e6:.4f} us with phi2 closed")
+        after.append(tc - prev[0])
+        close = first_after(p1e, tc, 1)
+        if close is not None:
+            before.append(close - tc)
+    if not gaps or not leads or not after or not before:
+        raise MeasureError("race: too few phase edges to time")
+    pulses = sum(1 for e in p2 if e[1] == 1)
+    strobes = sum(1 for e in strobe if e[1] == 1)
+    return margin, min(gaps), min(leads), min(after), min(before), pulses, strobes
+
+
 # ---- the benches ----------------------------------------------------------------------------
 
 def bench_wakeup(d):
@@ -249,20 +354,137 @@ def bench_startup(d):
     return out
 
 
+# C_I/C_S of tobrel_sc: two C_S units in parallel
+CI_OVER_CS = 2.0
+
+# d(V_BE/V_REF)/dT per corner temperature, per C: one transient at one temperature cannot give
+# it. From the supply bench (core 0, power-ups 10 C apart) at tt, ss_cold and ff_hot: it moves by
+# 6 % over the corners, so a few percent of process or supply shift it by far less than that
+DRATIO_DT = {27: -1.156e-3, -40: -1.128e-3, 125: -1.196e-3}
+
+# a time just before an edge: one 10 ns grid step and a margin
+BEFORE_S = 20e-9
+
+
+def value_at(t, v, x):
+    """v at time x, linearly interpolated; x must lie inside t."""
+    if not t[0] <= x <= t[-1]:
+        raise MeasureError(f"value_at: {x * 1e6:.3f} us outside the run")
+    lo, hi = 0, len(t) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if t[mid] <= x:
+            lo = mid
+        else:
+            hi = mid
+    if t[hi] == t[lo]:
+        return v[lo]
+    return v[lo] + (v[hi] - v[lo]) * (x - t[lo]) / (t[hi] - t[lo])
+
+
+def high_windows(t, v, level):
+    """(rise, fall) pairs of v about level; a window still open at the end is an error."""
+    out, rise = [], None
+    for tc, d in crossings(t, v, level):
+        if d == 1:
+            rise = tc
+        elif rise is not None:
+            out.append((rise, tc))
+            rise = None
+    if rise is not None:
+        raise MeasureError("a conversion is still running at the end of the run")
+    return out
+
+
+def mean_over(t, v, a, b):
+    """Time average of v over [a, b] by the trapezoid rule on the stored points."""
+    if b <= a:
+        raise MeasureError("mean_over: empty window")
+    pts = [(a, value_at(t, v, a))] + [(x, y) for x, y in zip(t, v) if a < x < b] + [(b, value_at(t, v, b))]
+    area = sum((x1 - x0) * (y0 + y1) / 2 for (x0, y0), (x1, y1) in zip(pts, pts[1:]))
+    return area / (b - a)
+
+
+def dratio_dt(temp):
+    for tk, slope_k in DRATIO_DT.items():
+        if abs(temp - tk) < 0.5:
+            return slope_k
+    raise MeasureError(f"conversion: no d(V_BE/V_REF)/dT for {temp} C")
+
+
+def conversion_core(t, w, window, la):
+    """Figures of one core's conversion; window = (rise, fall) of a_run on the 1.2 V side."""
+    run = [r for r in high_windows(t, w["run"], la) if r[0] < window[1] and r[1] > window[0]]
+    if len(run) != 1:
+        raise MeasureError("conversion: run on the VDDA side does not match a_run")
+    p2 = [e for e in crossings(t, w["phi2"], la) if run[0][0] < e[0] < run[0][1] + BEFORE_S]
+    rises = [e[0] for e in p2 if e[1] == 1]
+    falls = [e[0] for e in p2 if e[1] == -1]
+    if not rises or len(falls) != len(rises) or any(f < r for r, f in zip(rises, falls)):
+        raise MeasureError("conversion: phi2 pulses inside a conversion are not whole")
+    applied = sum(1 for r, f in zip(rises, falls) if value_at(t, w["bit"], (r + f) / 2) > la)
+    u0 = value_at(t, w["vo"], rises[0] - BEFORE_S) - value_at(t, w["vcm"], rises[0] - BEFORE_S)
+    un = value_at(t, w["vo"], falls[-1] - BEFORE_S) - value_at(t, w["vcm"], falls[-1] - BEFORE_S)
+    return len(rises), applied, u0, un
+
+
 def bench_conversion(d):
-    names = ["n"] + [f"{q}{k}" for k in range(3) for q in ("vbe", "vref")] + ["idda"]
-    names += [f"b{k}_{i}" for k in range(3) for i in range(12)]
+    names = ["n", "temp"] + [f"b{k}_{i}" for k in range(3) for i in range(14)]
     s = read_scalars(os.path.join(d, "conversion.in"), names)
     n = int(round(s["n"]))
-    out, errs = [], []
-    for k in range(3):
-        code = code_from_bits([s[f"b{k}_{i}"] for i in range(12)])
-        vbe, vref = s[f"vbe{k}"], s[f"vref{k}"]
+    slope_t = dratio_dt(s["temp"])
+    cols = ["a_run", "valid", "a_sel0", "run", "phi2", "bit", "vo", "vcm",
+            "vbe0", "vref0", "vbe1", "vref1", "vbe2", "vref2", "qdda", "vdd", "vdda",
+            "vbe_f", "vref_f", "vg", "vbe_k", "vref_k"]
+    t, *data = read_table(os.path.join(d, "conversion.txt"), 1 + len(cols))
+    w = dict(zip(cols, data))
+    lv = w["vdd"][-1] / 2
+    la = w["vdda"][-1] / 2
+    runs = high_windows(t, w["a_run"], lv)
+    if len(runs) != 3:
+        raise MeasureError(f"conversion: {len(runs)} conversions, expected 3")
+    valid = [e[0] for e in crossings(t, w["valid"], lv) if e[1] == 1]
+    if not valid:
+        raise MeasureError("conversion: no VALID")
+    out, errs, fines, counts = [], [], [], []
+    for k, window in enumerate(runs):
+        code = code_from_bits([s[f"b{k}_{i}"] for i in range(14)])
+        vbe = mean_over(t, w[f"vbe{k}"], *window)
+        vref = mean_over(t, w[f"vref{k}"], *window)
+        if vref <= 0:
+            raise MeasureError(f"conversion: core {k} V_REF is not positive")
+        phases, applied, u0, un = conversion_core(t, w, window, la)
+        ratio = vbe / vref
+        mu = (code + (un - u0) * CI_OVER_CS / vref) / n
         errs.append(code_error_lsb(code, n, vbe, vref))
-        out += [(f"code{k}", code), (f"ratio{k}", vbe / vref), (f"vbe{k}_v", vbe), (f"vref{k}_v", vref)]
+        fines.append(abs(mu - ratio) / abs(slope_t))
+        counts.append(abs(phases - n) + abs(code - applied))
+        settle_end = window[0] - BEFORE_S
+        offsets = [mean_over(t, w[a], *window) - mean_over(t, w[b], *window)
+                   for a, b in (("vbe_f", "vbe_k"), ("vref_f", "vref_k"), ("vg", "vcm"))]
+        out += [(f"follower_be{k}_mv", offsets[0] * 1e3), (f"follower_ref{k}_mv", offsets[1] * 1e3),
+                (f"vg_vcm{k}_mv", offsets[2] * 1e3)]
+        out += [(f"code{k}", code), (f"ratio{k}", ratio), (f"mu{k}", mu), (f"vbe{k}_v", vbe),
+                (f"vref{k}_v", vref), (f"phases{k}", phases), (f"applied{k}", applied),
+                (f"u0_{k}_mv", u0 * 1e3), (f"un_{k}_mv", un * 1e3),
+                (f"vo_settle{k}_v", value_at(t, w["vo"], settle_end))]
+    first_sel = [e[0] for e in crossings(t, w["a_sel0"], lv) if e[1] == 1]
+    if not first_sel:
+        raise MeasureError("conversion: core 0 never selected")
+    out.append(("vo_wake_v", value_at(t, w["vo"], first_sel[0] - BEFORE_S)))
+    a, b = runs[0][0], valid[0]
+    if b <= a:
+        raise MeasureError("conversion: VALID before the first conversion")
+    # v(qdda) falls as VDDA delivers charge (SPICE counts a source's current into its + node)
+    current = -(value_at(t, w["qdda"], b) - value_at(t, w["qdda"], a)) * 10e-9 / (b - a)
+    if current <= 0:
+        raise MeasureError("conversion: VDDA does not deliver current")
     k, e = worst(errs)
-    out += [("code_error_lsb", e), ("worst_core", k), ("supply_current_ua", -s["idda"] * 1e6)]
-    return out
+    kf, f = worst(fines)
+    kc, c = worst(counts)
+    head = [("code_error_lsb", e), ("worst_core", k), ("fine_error_c", f), ("worst_fine_core", kf),
+            ("phase_count_error", c), ("supply_current_ua", current * 1e6)]
+    return head + out
 
 
 def bench_drift(d):
@@ -282,7 +504,7 @@ def bench_loop(d):
 
 def bench_modulator(d):
     out, pms = [], []
-    for name in ("int", "f0", "f1"):
+    for name in ("int", "rst", "p1", "f0", "f1"):
         f, re, im = read_table(os.path.join(d, f"mod_{name}.txt"), 3)
         pm, fc = phase_margin(f, re, im)
         pms.append(pm)
@@ -304,7 +526,74 @@ def bench_supply(d):
         [(f"ratio{i}_c_per_v", x) for i, x in enumerate(per_core)]
 
 
-BENCHES = {"startup": bench_startup, "wakeup": bench_wakeup, "conversion": bench_conversion, "drift": bench_drift,
+def sample_figures(t, w, t_change, t_static, level):
+    """Sampling errors of C_S at each phase end against the static settle, and the disturbance of
+    core 0 at the core change. w holds p1e, p2e, lp, rp, vbe_f, vref_f, vg, vcm, vbe0, vref0."""
+    if not t[0] < t_change < t_static < t[-1]:
+        raise MeasureError("sample: the core change and the static instant must lie in the run")
+    static_vbe = value_at(t, w["vbe_f"], t_static) - value_at(t, w["vcm"], t_static)
+    static_vref = value_at(t, w["vref_f"], t_static) - value_at(t, w["vg"], t_static)
+    static_low = -value_at(t, w["vg"], t_static)
+    static_vcm = value_at(t, w["vcm"], t_static)
+    vbe_err, vref_err, vcm_err = [], [], []
+    for name, errs in (("p1e", vbe_err), ("p2e", vref_err)):
+        for tc, d in crossings(t, w[name], level):
+            if d != -1 or tc <= t_static:
+                continue
+            x = tc - BEFORE_S / 10
+            held = value_at(t, w["lp"], x) - value_at(t, w["rp"], x)
+            if name == "p1e":
+                errs.append(held - static_vbe)
+            elif value_at(t, w["lp"], x) > level / 4:
+                errs.append(held - static_vref)
+            else:
+                errs.append(held - static_low)
+            vcm_err.append(value_at(t, w["vcm"], x) - static_vcm)
+    if len(vbe_err) < 4 or len(vref_err) < 4:
+        raise MeasureError(f"sample: {len(vbe_err)} phi1 and {len(vref_err)} phi2 phase ends, need 4 each")
+    before = [(name, value_at(t, w[name], t_change)) for name in ("vbe0", "vref0")]
+    moved = {}
+    for name, v0 in before:
+        moved[name] = max(abs(v - v0) for x, v in zip(t, w[name]) if t_change <= x <= t_static)
+    kb, eb = worst([abs(e) for e in vbe_err])
+    kr, er = worst([abs(e) for e in vref_err])
+    return eb, er, max(abs(e) for e in vcm_err), moved["vbe0"], moved["vref0"], len(vbe_err)
+
+
+def bench_sample(d):
+    s = read_scalars(os.path.join(d, "sample.in"), ["t_change", "t_static"])
+    cols = ["p1e", "p2e", "lp", "rp", "vbe_f", "vref_f", "vg", "vcm", "vbe0", "vref0", "vdda"]
+    t, *data = read_table(os.path.join(d, "sample.txt"), 1 + len(cols))
+    w = dict(zip(cols, data))
+    eb, er, ev, mb, mr, n = sample_figures(t, w, s["t_change"], s["t_static"], w["vdda"][-1] / 2)
+    return [("error_uv", max(eb, er) * 1e6), ("vbe_error_uv", eb * 1e6), ("vref_error_uv", er * 1e6),
+            ("vcm_error_uv", ev * 1e6), ("disturb_vbe_mv", mb * 1e3), ("disturb_vref_mv", mr * 1e3),
+            ("cycles", n)]
+
+
+def bench_race(d):
+    s = read_scalars(os.path.join(d, "race.in"), ["vdda", "copies"])
+    copies = int(round(s["copies"]))
+    if copies < 1:
+        raise MeasureError("race: no copies")
+    cols = read_table(os.path.join(d, "race.txt"), 1 + 10 * copies)
+    t = cols[0]
+    level = s["vdda"] / 2
+    rows = []
+    for c in range(copies):
+        w = cols[1 + 10 * c: 11 + 10 * c]
+        rows.append(race_figures(t, w[:5], w[5:], level))
+    k, margin = least([r[0] for r in rows])
+    out = [("margin_ns", margin * 1e9), ("worst_copy", k)]
+    names = ["nonoverlap_ns", "bottom_plate_lead_ns", "strobe_after_phi2_ns", "strobe_before_phi1e_ns"]
+    for i, name in enumerate(names, start=1):
+        out.append((name, min(r[i] for r in rows) * 1e9))
+    out += [("phi2_pulses", min(r[5] for r in rows)), ("strobe_pulses", min(r[6] for r in rows))]
+    out += [(f"margin{c}_ns", r[0] * 1e9) for c, r in enumerate(rows)]
+    return out
+
+
+BENCHES = {"startup": bench_startup, "race": bench_race, "sample": bench_sample, "wakeup": bench_wakeup, "conversion": bench_conversion, "drift": bench_drift,
            "loop": bench_loop, "modulator": bench_modulator, "supply": bench_supply}
 
 

@@ -239,31 +239,95 @@ class Benches(unittest.TestCase):
         self.assertNotEqual(r.returncode, 0)
         self.assertIn("not numbers", r.stderr)
 
-    def write_conversion(self, codes, vbes, vrefs, n=256, idda=-90e-6):
-        lines = [f"n = {n}", f"idda = {idda}"]
-        for k in range(3):
-            lines += [f"vbe{k} = {vbes[k]}", f"vref{k} = {vrefs[k]}"]
-            lines += [f"b{k}_{i} = {(codes[k] >> i) & 1}" for i in range(12)]
+    def write_conversion(self, codes, applied=None, extra_pulse=None, dmu=(0.0, 0.0, 0.0),
+                         current=100e-6, temp=27.0, conversions=3):
+        # N = 4, V_BE/V_REF = 0.65/1.3 = 0.5 for every core, so N V_BE/V_REF = 2. Core k runs
+        # from 10 + 20k us (a_run, falling-edge launch) to 5 us later, phi2 closes 0.5 + j us after
+        # its start for 0.5 us (j = 0..3); u = vo - vcm is u0 before the first phi2 and u0 + du
+        # after it, du chosen so that mu = 0.5 + dmu[k]. VALID at 66 us; VDDA delivers current.
+        n, vbe, vref, u0, vcm = 4, 0.65, 1.3, 0.010, 1.1
+        applied = applied or codes
         with open(os.path.join(self.d, "conversion.in"), "w") as f:
-            f.write("\n".join(lines) + "\n")
+            f.write(f"n = {n}\ntemp = {temp}\n")
+            for k in range(3):
+                f.write("".join(f"b{k}_{i} = {(codes[k] >> i) & 1}\n" for i in range(14)))
+        t = [i * 10e-9 for i in range(7001)]                     # to 70 us
+        rows = []
+        for x in t:
+            us = x * 1e6
+            a_run = run = phi2 = bit = 0.0
+            u = u0
+            for k in range(conversions):
+                f0 = 10.0 + 20.0 * k
+                pulses = 5 if extra_pulse == k else 4
+                ones = [1.0 if j < applied[k] else 0.0 for j in range(pulses)]
+                if f0 <= us < f0 + 5.0:
+                    a_run = 1.2
+                if f0 + 0.005 <= us < f0 + 5.005:
+                    run = 3.3
+                if f0 + 0.5 <= us:
+                    du = ((0.5 + dmu[k]) * n - codes[k]) * vref / 2.0
+                    u = u0 + du if us < f0 + 19.0 else u0
+                for j in range(pulses):
+                    r = f0 + 0.5 + j
+                    if r - 0.25 <= us < r + 0.75:
+                        bit = 3.3 * ones[j]
+                    if r <= us < r + 0.5:
+                        phi2 = 3.3
+            valid = 1.2 if 66.0 <= us < 67.0 else 0.0
+            sel0 = 1.2 if us >= 5.0 else 0.0
+            qdda = -current * x / 10e-9
+            rows.append([x, a_run, valid, sel0, run, phi2, bit, vcm + u, vcm,
+                         vbe, vref, vbe, vref, vbe, vref, qdda, 1.2, 3.3,
+                         vbe + 0.5e-3, vref - 0.2e-3, vcm, vbe, vref])
+        write_table(os.path.join(self.d, "conversion.txt"), ["time"] + [f"v{i}" for i in range(22)], rows)
 
     def test_conversion_known_answer_both_orders(self):
-        # ideal codes 128, 128, 128; errors 1, 3, 0.5 and then 3, 1, 0.5
-        for codes, worst_core in (((129, 131, 128), 1), ((131, 129, 128), 0)):
-            self.write_conversion(codes, (0.65, 0.65, 0.6525), (1.3, 1.3, 1.3))
+        # code errors 0, 1, 0 LSB; fine errors 1.156e-3 and 3.468e-3 in ratio: 1 and 3 C at 27 C
+        for codes, dmu, worst_core in (((2, 3, 2), (1.156e-3, 3.468e-3, 0.0), 1), ((3, 2, 2), (3.468e-3, 1.156e-3, 0.0), 0)):
+            self.write_conversion(codes, dmu=dmu)
             r = run_cli("conversion", self.d)
             self.assertEqual(r.returncode, 0, r.stderr)
             fig = figures(r.stdout)
-            self.assertAlmostEqual(fig["code_error_lsb"], 3.0, places=4)
+            self.assertAlmostEqual(fig["code_error_lsb"], 1.0, places=4)
             self.assertEqual(fig["worst_core"], worst_core)
-            self.assertAlmostEqual(fig["supply_current_ua"], 90.0, places=3)
-            self.assertEqual(fig["code0"], codes[0])
+            self.assertAlmostEqual(fig["fine_error_c"], 3.0, delta=0.01)
+            self.assertEqual(fig["worst_fine_core"], worst_core)
+            self.assertEqual(fig["phase_count_error"], 0)
+            self.assertAlmostEqual(fig["supply_current_ua"], 100.0, delta=0.01)
+            self.assertAlmostEqual(fig["u0_0_mv"], 10.0, delta=0.01)
+            self.assertAlmostEqual(fig["vo_wake_v"], 1.11, delta=1e-6)
+            self.assertEqual(fig[f"code{worst_core}"], 3)
+            self.assertAlmostEqual(fig["follower_be1_mv"], 0.5, delta=1e-6)
+            self.assertAlmostEqual(fig["follower_ref2_mv"], -0.2, delta=1e-6)
 
-    def test_conversion_missing_value_fails(self):
+    def test_conversion_phase_and_bit_counts(self):
+        # core 2 gets a fifth phi2 phase; then core 1 applies one more one than it counts
+        self.write_conversion((2, 2, 2), extra_pulse=2)
+        fig = figures(run_cli("conversion", self.d).stdout)
+        self.assertEqual(fig["phase_count_error"], 1)
+        self.assertEqual(fig["phases2"], 5)
+        self.write_conversion((2, 2, 2), applied=(2, 3, 2))
+        fig = figures(run_cli("conversion", self.d).stdout)
+        self.assertEqual(fig["phase_count_error"], 1)
+        self.assertEqual(fig["applied1"], 3)
+
+    def test_conversion_bad_input_fails(self):
         shutil.copy(os.path.join(CASES, "conversion_missing.in"), os.path.join(self.d, "conversion.in"))
         r = run_cli("conversion", self.d)
         self.assertNotEqual(r.returncode, 0)
         self.assertIn("missing", r.stderr)
+        self.write_conversion((2, 2, 2), conversions=2)
+        r = run_cli("conversion", self.d)
+        self.assertNotEqual(r.returncode, 0)
+        self.assertEqual(r.stdout, "")
+        self.write_conversion((2, 2, 2), temp=60.0)
+        r = run_cli("conversion", self.d)
+        self.assertNotEqual(r.returncode, 0)
+        self.assertEqual(r.stdout, "")
+        self.write_conversion((2, 2, 2), current=-5e-6)
+        r = run_cli("conversion", self.d)
+        self.assertNotEqual(r.returncode, 0)
 
     def test_drift_cli(self):
         temp = [-40 + 5 * i for i in range(34)]
@@ -303,6 +367,166 @@ class Benches(unittest.TestCase):
         r = run_cli("supply", self.d)
         self.assertNotEqual(r.returncode, 0)
         self.assertIn("r_thi2", r.stderr)
+
+    def race_copy(self, shift=0.0, overlap=False):
+        # edges (ns, 1 ns ramps, crossing 0.5 ns after the start): run and rst at 1000 + shift
+        # and 4000; phase edges as a clock generator makes them. Known answers: margin
+        # 500 - shift, non-overlap 17 (rising gap; 26 falling), lead 3, strobe 1.0 after
+        # phi2 opens and 25 before phi1e closes.
+        p2e_rise = 1502.0 if overlap else 1520.0
+        return [
+            (0, [(1000 + shift, 1), (4000, 0)]),                  # run
+            (1, [(1000 + shift, 0), (4000, 1)]),                  # rst
+            (0, [(4000, 1)]), (0, []), (0, []),                   # sel0..2
+            (1, [(1500, 0), (2030, 1), (2500, 0), (3030, 1)]),   # p1e
+            (1, [(1503, 0), (2033, 1), (2503, 0), (3033, 1)]),   # p1
+            (0, [(p2e_rise, 1), (2000, 0), (2520, 1), (3000, 0)]),  # p2e
+            (0, [(1523, 1), (2004, 0), (2523, 1), (3004, 0)]),   # p2
+            (0, [(2005, 1), (2031, 0), (3005, 1), (3031, 0)]),   # strobe
+        ]
+
+    def write_race(self, copies, vdda=3.3):
+        t = [i * 0.25e-9 for i in range(20001)]                 # to 5 us
+        cols = []
+        for copy in copies:
+            for init, edges in copy:
+                v = []
+                for x in t:
+                    level = init
+                    for e, new in edges:
+                        a = e * 1e-9
+                        if x >= a + 1e-9:
+                            level = new
+                        elif x > a:
+                            level = level + (new - level) * (x - a) / 1e-9
+                            break
+                        else:
+                            break
+                    v.append(level * vdda)
+                cols.append(v)
+        rows = [[x] + [c[i] for c in cols] for i, x in enumerate(t)]
+        write_table(os.path.join(self.d, "race.txt"), ["time"] + [f"v{i}" for i in range(len(cols))], rows)
+        with open(os.path.join(self.d, "race.in"), "w") as f:
+            f.write(f"vdda = {vdda}\ncopies = {len(copies)}\n")
+
+    def test_race_known_answer_both_orders(self):
+        for order, worst_copy in (((0.0, 400.0), 1), ((400.0, 0.0), 0)):
+            self.write_race([self.race_copy(shift) for shift in order])
+            r = run_cli("race", self.d)
+            self.assertEqual(r.returncode, 0, r.stderr)
+            fig = figures(r.stdout)
+            self.assertAlmostEqual(fig["margin_ns"], 100.0, delta=0.05)
+            self.assertEqual(fig["worst_copy"], worst_copy)
+            self.assertAlmostEqual(fig["nonoverlap_ns"], 17.0, delta=0.05)
+            self.assertAlmostEqual(fig["bottom_plate_lead_ns"], 3.0, delta=0.05)
+            self.assertAlmostEqual(fig["strobe_after_phi2_ns"], 1.0, delta=0.05)
+            self.assertAlmostEqual(fig["strobe_before_phi1e_ns"], 25.0, delta=0.05)
+            self.assertEqual(fig["phi2_pulses"], 2)
+
+    def test_race_overlap_fails(self):
+        self.write_race([self.race_copy(overlap=True)])
+        r = run_cli("race", self.d)
+        self.assertNotEqual(r.returncode, 0)
+        self.assertIn("overlap", r.stderr)
+        self.assertEqual(r.stdout, "")
+
+    def test_race_missing_or_short_fails(self):
+        r = run_cli("race", self.d)
+        self.assertNotEqual(r.returncode, 0)
+        self.assertEqual(r.stdout, "")
+        self.write_race([self.race_copy()])
+        with open(os.path.join(self.d, "race.in"), "w") as f:
+            f.write("vdda = 3.3\ncopies = 2\n")
+        r = run_cli("race", self.d)
+        self.assertNotEqual(r.returncode, 0)
+        self.assertEqual(r.stdout, "")
+
+    def write_modulator_loops(self, margins):
+        # one-pole loop with a delay: a0 = 1e5, pole 10 Hz, the delay sets the margin
+        names = ("int", "rst", "p1", "f0", "f1")
+        fc = 10.0 * math.sqrt(1e10 - 1)
+        f = [10 ** (k / 50) for k in range(0, 451)]
+        for name, pm in zip(names, margins):
+            tau = (90.0 - pm) / (360.0 * fc)
+            rows = []
+            for x in f:
+                t = 1e5 / complex(1, x / 10.0) * complex(math.cos(-2 * math.pi * x * tau),
+                                                         math.sin(-2 * math.pi * x * tau))
+                rows.append([x, t.real, t.imag])
+            write_table(os.path.join(self.d, f"mod_{name}.txt"), ["frequency", "re", "im"], rows)
+
+    def test_modulator_least_of_five_both_orders(self):
+        # worst_loop counts int, rst, p1, f0, f1 from 0
+        for margins, loop in (((70, 40, 65, 75, 80), 1), ((40, 70, 65, 75, 80), 0),
+                              ((70, 65, 75, 80, 40), 4)):
+            self.write_modulator_loops(margins)
+            r = run_cli("modulator", self.d)
+            self.assertEqual(r.returncode, 0, r.stderr)
+            got = dict(line.split(" = ") for line in r.stdout.splitlines())
+            self.assertAlmostEqual(float(got["pm_deg"]), 40.0, delta=0.5)
+            self.assertEqual(int(float(got["worst_loop"])), loop)
+
+    def test_modulator_missing_loop_fails(self):
+        self.write_modulator_loops((70, 65, 75, 80, 60))
+        os.remove(os.path.join(self.d, "mod_p1.txt"))
+        r = run_cli("modulator", self.d)
+        self.assertNotEqual(r.returncode, 0)
+        self.assertNotIn("pm_deg", r.stdout)
+
+    def write_sample(self, vbe_err=(0, 50e-6, 0, 0), vref_err=(0, 0, -80e-6, 0), cycles=4,
+                     vdda=3.3, bump=2e-3):
+        # static settle to 10 us, then cycles of 1 us: phi1 (p1e high) in the first half, phi2
+        # in the second, bit 1 on odd cycles; core 0's V_REF moves by bump after the change at 2 us
+        step = 1e-9
+        t = [i * step for i in range(int((10e-6 + cycles * 1e-6 + 0.5e-6) / step))]
+        vbe_f, vref_f, vg, vcm = 0.70, 1.06, 1.1703, 1.17
+        rows = []
+        for x in t:
+            k = int((x - 10e-6) // 1e-6) if x >= 10e-6 else -1
+            phase1 = x < 10e-6 or (x - 10e-6) % 1e-6 < 0.49e-6
+            phase2 = x >= 10e-6 and 0.5e-6 <= (x - 10e-6) % 1e-6 < 0.99e-6
+            bit = k % 2 == 1
+            p1e = vdda if phase1 else 0.0
+            p2e = vdda if phase2 else 0.0
+            if x < 10e-6 or phase1 or not (0.5e-6 <= (x - 10e-6) % 1e-6):
+                ev = vbe_err[k] if 0 <= k < cycles and x >= 10e-6 else 0.0
+                lp, rp = vbe_f + ev, vcm
+            else:
+                ev = vref_err[k] if 0 <= k < cycles else 0.0
+                lp, rp = ((vref_f if bit else 0.0) + ev, vg)
+            vref0 = 1.06 + (bump if 2e-6 <= x < 2.5e-6 else 0.0)
+            rows.append([x, p1e, p2e, lp, rp, vbe_f, vref_f, vg, vcm, 0.70, vref0, vdda])
+        write_table(os.path.join(self.d, "sample.txt"),
+                    ["time", "p1e", "p2e", "lp", "rp", "vbe_f", "vref_f", "vg", "vcm", "vbe0",
+                     "vref0", "vdda"], rows)
+        with open(os.path.join(self.d, "sample.in"), "w") as f:
+            f.write("t_change = 2e-06\nt_static = 9.9e-06\n")
+
+    def sample_figures(self):
+        r = run_cli("sample", self.d)
+        self.assertEqual(r.returncode, 0, r.stderr)
+        return {k: float(v) for k, v in (line.split(" = ") for line in r.stdout.splitlines())}
+
+    def test_sample_known_answer_both_orders(self):
+        self.write_sample()
+        got = self.sample_figures()
+        self.assertAlmostEqual(got["error_uv"], 80.0, delta=1.0)
+        self.assertAlmostEqual(got["vbe_error_uv"], 50.0, delta=1.0)
+        self.assertAlmostEqual(got["disturb_vref_mv"], 2.0, delta=0.01)
+        self.write_sample(vbe_err=(0, 0, 0, -120e-6), vref_err=(30e-6, 0, 0, 0))
+        got = self.sample_figures()
+        self.assertAlmostEqual(got["error_uv"], 120.0, delta=1.0)
+        self.assertAlmostEqual(got["vref_error_uv"], 30.0, delta=1.0)
+
+    def test_sample_too_few_phases_or_missing_fails(self):
+        self.write_sample(vbe_err=(0, 0), vref_err=(0, 0), cycles=2)
+        r = run_cli("sample", self.d)
+        self.assertNotEqual(r.returncode, 0)
+        self.assertNotIn("error_uv", r.stdout)
+        self.write_sample()
+        os.remove(os.path.join(self.d, "sample.in"))
+        r = run_cli("sample", self.d)
+        self.assertNotEqual(r.returncode, 0)
 
     def test_unknown_bench_fails(self):
         r = run_cli("nosuchbench", self.d)

@@ -2,7 +2,8 @@
 
 Each entry: the symptom, its cause, the fix, and the run that showed it (bench and corner). Runs
 named dev_* or by a short name were development copies of a bench run from a scratch folder
-(not committed); benches/NAME.sp are the committed decks. Every figure here is schematic.
+(not committed); benches/NAME.sp are the committed decks. Every figure here is schematic unless
+it says extracted.
 
 ## Op-amp and bias reference
 Development decks named here (biasdc, biasstart, biasvdd, pdb, pdo, opztc) were run from a
@@ -282,3 +283,134 @@ scratch folder and are not committed; opamp is benches/opamp.sp.
   but the supply bench (tt and one more corner) and the loop bench (tt) stopped in the bias block
   in `signoff run`, so the bias is back at 3 pF. Not fixed: a low-impedance vcm buffer is the
   change to make (signoff/pending, vcm_buffer).
+
+## Revision: falling-edge launch, vcm driver, self-test mode, drawn core
+Runs named here by bench and corner are `signoff sim signoff/tobrel.toml BENCH --corner CORNER`
+on 2026-12-23 (schematic, one thread each); diag and kick decks were scratch copies, not committed.
+
+- **Retiming latches replaced by a falling-edge launch and a gated analog clock (C1).** Symptom:
+  the clock generator's latches passed rising run, rst and sel 0.4-0.5 ns after the rising edge
+  that closed them. Cause: the latches were transparent in the half cycle whose closing edge moved
+  their inputs. Fix: a_run, a_rst and a_sel leave the controller from falling-edge registers; the
+  analog clock is enabled (on a falling edge) only for the N conversion cycles, and a_run stays
+  high one cycle after the clock stops, so every control change lands at least 490 ns from any
+  phase edge. Runs: race at tt, ss_cold and ff_hot, margin 494.3 / 493.9 / 494.2 ns, the same at
+  every data skew (0, 0.3, 1 and 5 ns late); `make logic`, 100294 checks, 0 failed.
+- **Strobe in evaluation while the clock is stopped (C4).** Symptom: the old strobe, a NOR of the
+  delayed phi2, stays high through phi1 for as long as CLK is low. Cause: a stopped clock holds
+  phi1 indefinitely. Fix: strobe = nor(p2, p1e, clk, en2b), a pulse from phi2 opening until phi1e
+  closes, off while the clock is stopped, run is low or pd is high. Runs: race at the three
+  corners, 6 strobe pulses for 6 phi2 pulses, 0.75-1.0 ns after phi2 opens and 27-32 ns before
+  phi1e closes.
+- **Fine error 0.70 C from the sampling switch's channel charge (D1).** Symptom: fine_error_c =
+  0.70 C at tt, the residue 13 % above (C_S/C_I)(N V_BE - code V_REF); a fit of the residue's
+  steps over 32 cycles gave exactly C_S/C_I for the gain and +0.43 mV a cycle of offset
+  (conversion, tt). Cause: more than half of xs2's channel charge stays on the floating right
+  plate when p1e opens, so a half-size dummy leaves +0.72 mV at the input (diag deck, SC network
+  and integrator with ideal inputs, tt: +0.72 / +0.68 mV at V_BE = 0.70 / 0.50 V, an offset, not a
+  gain error). A wider vg-side dummy changed nothing; xs2d at 0.45 um gave -0.90 mV. Fix: xs2d =
+  0.365 um. Runs: conversion at tt, ss_cold, ff_hot: 0.142 / 0.112 / 0.190 C.
+- **conversion.in lost its code bits.** Symptom: "echo: too many args" and a failed measurement
+  (conversion, tt). Cause: in a foreach, `vc0_$b[nl]` indexes the loop variable and hands echo
+  the whole vector. Fix: the bits are copied by explicit lines before they are indexed.
+- **The conversion ran into the next round.** Symptom: "a conversion is still running at the end
+  of the run" (conversion, tt, stop at 240 us). Cause: the round repeats at 239 us. Fix: the run
+  stops at 230 us.
+- **Conversion wall time.** 22 min 41 s, 22 min 30 s and 22 min 33 s at tt, ss_cold and ff_hot at
+  reltol 1e-4 (conversion), about 13 s a clocked cycle for the 97 clocked cycles; the 95 us of
+  power-up and wake-up with the clock stopped take about 90 s. The bench's minutes are 30.
+  reltol 1e-3 stopped at 99 us in xbias.xq1 (a scratch copy of the deck, tt, before the bias
+  block's start-up was changed); it has not been tried since (signoff/pending, conversion_speed).
+- **Stalls come from start-up events at low VDDA, not from npn quasi-saturation (C6).** Symptom:
+  "timestep too small" at xbias.xq1, xbias.xqd or node pd, always between VDDA 1.1 and 2.0 V on a
+  ramp or within a few us of the pd release. Cause: on twelve perturbed ramps (maximum step and
+  temperature changed) 4 stalled with the kit's model, 2 with qco = 0 and 5 with rci = 0, so the
+  quasi-saturation charge is not the cause; the bias block alone with the vcm driver never stalled
+  in 20 perturbed ramps; every stall fell where the bias cell had not started, or was held in a
+  forced state, while a core's Kuijk start-up switched. The first cut's start-up held a forced
+  state through XMSP (I_P/2 pulling su up) and released it regeneratively near VDDA = 1.9 V. Fix:
+  su is pulled down by the cell's own vgn, nothing that grows with the cell pulls su up, and
+  bias_ok has a detector node of its own. An ideal 5 nA trickle into the cell and no switching
+  finished 22 of 22 runs as an experiment; real trickles were too weak to start the cell or moved
+  I_P by up to 9 %, and a 1 pF ramp-assist cap slowed the wake-up to 4-14 us, so neither was kept.
+  Runs: startup with 5 samples at each corner, 15 of 15 finish (1.0004-1.0771 V); the first cut
+  had stopped 1 of 15.
+- **One core alone has no well-posed operating point.** Symptom: in drift and loop, gmin stepping
+  fails and ngspice's transient fallback gives the operating point. Cause: one core with an ideal
+  1.18 uA bias already fails gmin stepping at 27 C (source stepping works) and at -40 C only the
+  transient operating point converges; the bias block alone converges by dynamic gmin stepping.
+  Not fixed (signoff/pending, bias_fallback_op).
+- **The drift bench's .nodeset fought a changed bias.** Symptom: "Transient op failed" at all
+  three corners with several trial bias blocks. Cause: the core nodes are set to running values
+  while the bias nodes start from zero. The kept bias block passes with the nodeset.
+- **A two-npn sense stack floated in power-down.** Symptom: the wakeup operating point failed at
+  ff_hot, -40 C, 3.6 V. Cause: the node between two unbiased junctions has no DC path when the
+  bias is off. Fix: back to one npn in the stack. Run: wakeup, ff_hot.
+- **vcm driver (C2).** A single-stage PMOS-input follower of vcm_ref, 7 units of ib in its tail,
+  0.5 pF on vcm. Symptom on the way: -57 uV left at the end of phi1 with the input pair's bodies
+  on the tail. Cause: the tail jumps with each kick and couples through the gate into vcm_ref, and
+  what leaks through R3 meanwhile does not come back. Fix: bodies on vdda and 3 pF on vcm_ref:
+  -15.1 / -12.6 / -16.2 uV at tt / ss_cold / ff_hot for kicks of 0.27 and 0.336 pC (ss_cold, wcs
+  caps), 3.8 / 3.4 / 4.3 uA (kick deck, real C_S, bias block included). With 1 pF on vcm the
+  driver left 52 uV at ss_cold: more capacitance shrinks the kick but slows the linear settling.
+- **Break-before-make mux (C8).** sel now comes straight from the up-shifters, rising in about
+  1 ns and falling in about 5 ns. Each gate's enable is now a NOR of its own select's complement,
+  pd and the other two gates' late copies, so a gate closes only after the others' PMOS enables
+  have risen. Run: sample at the three corners, a core change from a core whose V_REF is shorted
+  to VDDA: core 0's V_REF moves by 382 / 224 / 510 mV (tt / ss_cold / ff_hot) as the follower
+  input's charge at VDDA comes back into it, and its V_BE by 20 / 13 / 26 mV; after the 16
+  settle cycles the sampled errors are below 20 uV (next entry).
+- **Sampling errors (R1, C2).** sample at tt, ss_cold, ff_hot: worst error of what C_S holds when
+  its right plate opens, against the static settle, 13.7 / 6.9 / 19.2 uV; vcm at the phase ends
+  12.9 / 9.7 / 18.9 uV from its static value.
+- **The sample and race benches stopped in the second clock cycle.** Symptom: "timestep too small"
+  at node xup_clk.x or xmod.p1eb at exactly 57.5 us, at all three corners (sample), and at node
+  xc0.p1, 6.05 us, at tt (race, after the xs2d change). Cause: not found; the 10 ns maximum step
+  after a CLK edge. Fix: a 2 ns maximum step in both decks (tightening, not loosening): sample
+  then ran at every corner, race at tt gave the same figures as before the change (494.3 ns).
+  2 ns clock edges in place of 1 ns moved the stop in sample to 63 us instead.
+- **Integrator in reset and in phi1 (C5).** The modulator bench breaks the integrator's loop in
+  reset with phi1 held (feedback factor 1, as in the wake-up wait and the settle cycles) and in
+  phi1 holding its charge (C_I alone) besides phi2 and the two followers. Phase margins of the new
+  loops at tt / ss_cold / ff_hot: reset 66.9 / 72.1 / 66.4 deg, phi1 67.1 / 72.2 / 66.7 deg; the
+  worst of the five remains a follower (64.0 / 68.6 / 63.5 deg, modulator).
+- **Mismatch on the drift row.** Symptom: vref_drift_mismatch 164.9 ppm/C (ss_cold sample 5),
+  6 of 15 samples over 120 ppm/C, while the nominal row gives 64.8 ppm/C. Cause: the core
+  op-amps' offsets spread from -2.6 to +3.1 mV (offset0..2_uv, drift with 5 samples) and change
+  with temperature; V_REF carries them times 1 + R_P2/R_P1 = 7.5. Not fixed (attempt 1; signoff/
+  pending). Run: drift with 5 samples at the three corners.
+- **Supply bench over mismatch.** 5 of 15 fixed-seed runs stop in xbias.xq1 during the power-up
+  ramps at ss_cold and ff_hot; the 10 that finish are within 0.05 C/V. Run: supply with 5 samples.
+
+### Drawn core (tobrel_opamp, tobrel_kuijk)
+Runs: the kit's KLayout decks by hand on build/layout/*.gds, and `signoff run
+signoff/tobrel_core.toml` (DRC, LVS, extraction and core_vref_drift, extracted).
+
+- **Latch-up tap distance in the op-amp's mirror row.** The maximal deck flagged LU.a four times on
+  the P+ of the 2/2 um units in the middle of the mirror row: its only n-taps were at its ends,
+  over 20 um away. Fix: an n-tap on each side of the tail and bias units.
+- **Row wells ended at a tap's edge.** NW.e1 and TGO.a (two each) and NBL.a (four) at the n-taps
+  of the Kuijk start-up PMOS row: NWell and ThickGateOx were drawn to the row's box, enclosing the
+  1 um tap's active by only 0.24 um. Fix: both layers 0.4 um past the row's box.
+- **A 100 um start-up pull-up far from a tap.** LU.a on xspu2's P+ between x = 31 and 96 um. Fix:
+  three n-taps above its channel, 25 um apart.
+- **The start-up sense node carried 74 fF of wiring.** The first Kuijk extraction gave sx 74 fF,
+  22 fF of it to pd, against a 2 fF estimate, and the start-up bench on it stopped at ss_cold
+  ("timestep too small" in a Q2 unit at 54 us). Cause: sx ran 140 um beside pd and vref. Fix: the
+  Metal3 columns moved left of the rows and xspu2 turned round: sx 19 fF (0.3 fF to pd); startup
+  met at the three corners on the extraction. Whether the coupling or the thermal node (next
+  entry) caused the stop was not separated.
+- **The extraction has no selft=0.** Every extracted npn13G2 is written with its Nx only, so the
+  kit's default self-heating node returns on every Kuijk unit, which the schematic turns off. In
+  the supply bench on the extraction the first power-ups stopped at 68-71 us in Kuijk units at tt;
+  restoring selft=0 by hand let the start-up run at ss_cold pass. With KLU and a 50 ns maximum
+  step the supply bench on the extraction finished at the three corners (0.0125 / 0.0030 /
+  0.0493 C/V). Not applied yet (signoff/pending, extracted_rows).
+- **The first point of a temperature sweep came from the transient fallback.** In the core bench
+  V_REF at -40 C sat 0.2-0.35 mV above the line of the next points, because its operating point
+  converged only through ngspice's transient fallback. Fix: the sweep starts at -45 C and drops
+  that point, so -40 C is a DC solution; ss_cold rose from 62.3 to 64.4 ppm/C. The drift bench
+  still starts at -40 C.
+- **Results.** core_vref_drift 45.8 / 64.4 / 34.4 ppm/C extracted (46.7 / 65.7 / 34.8 on the
+  schematic); the planted fault opamp_pair_drain_swap is caught by LVS. Areas: tobrel_opamp
+  90.9 x 114.7 um (10,426 um2), tobrel_kuijk 148.7 x 75.4 um (11,213 um2), 21,639 um2 a core.
