@@ -51,7 +51,7 @@ logic: build/tobrel_ctrl_tb.vvp
 	@grep -q '^failures = 0$$' build/logic.log
 
 signoff: rtl layout
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; exit $$status
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'

@@ -22,7 +22,7 @@ modconv: whole modulator converting one core's fixed V_BE and V_REF (N = 256 aft
 
 * KLU: the SPARSE solver finds no operating point for the clock generator. rshunt 1e12 (a
 * 1 TOhm leak on every node, 1 nA at most, 0.0003 LSB) and a 2 ns maximum step: without them
-* the transient stops with "timestep too small" just as phi2 closes (runs/c/notes.md)
+* the transient stops with "timestep too small" just as phi2 closes (doc/design-notes.md)
 .option klu rshunt=1e12
 
 vdda va 0 {vdd}

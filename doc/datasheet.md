@@ -1,12 +1,13 @@
-# Tobrel datasheet (preliminary: schematic figures)
+# Tobrel datasheet (preliminary)
 
 Die-temperature sensor hard macro for a microcontroller on IHP SG13G2. Three bipolar sensing cores,
 each converted in turn by one first-order incremental switched-capacitor delta-sigma modulator; the
 firmware trims each core's code at two temperatures and reports the median of the three trimmed
 readings, so one stuck or drifting core is outvoted.
 
-Every figure here is from the transistor schematic (no layout yet), at the run named in the
-README's table of results. Nothing here is extracted or measured on silicon.
+The figures of the README's table of results name their runs and say whether they come from the
+transistor schematic or from the extraction of the drawn core. Nothing here is measured on
+silicon.
 
 ## Operating conditions
 
