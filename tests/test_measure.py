@@ -462,9 +462,9 @@ class Benches(unittest.TestCase):
             self.write_modulator_loops(margins)
             r = run_cli("modulator", self.d)
             self.assertEqual(r.returncode, 0, r.stderr)
-            got = dict(line.split(" = ") for line in r.stdout.splitlines())
-            self.assertAlmostEqual(float(got["pm_deg"]), 40.0, delta=0.5)
-            self.assertEqual(int(float(got["worst_loop"])), loop)
+            got = figures(r.stdout)
+            self.assertAlmostEqual(got["pm_deg"], 40.0, delta=0.5)
+            self.assertEqual(got["worst_loop"], loop)
 
     def test_modulator_missing_loop_fails(self):
         self.write_modulator_loops((70, 65, 75, 80, 60))
@@ -505,7 +505,7 @@ class Benches(unittest.TestCase):
     def sample_figures(self):
         r = run_cli("sample", self.d)
         self.assertEqual(r.returncode, 0, r.stderr)
-        return {k: float(v) for k, v in (line.split(" = ") for line in r.stdout.splitlines())}
+        return figures(r.stdout)
 
     def test_sample_known_answer_both_orders(self):
         self.write_sample()
