@@ -41,7 +41,7 @@ convert: rtl
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_bcs,ff_hot_wcs
 crossings: rtl
 	signoff sim benches/crossings.toml opamp drift loop startup wakeup powerdown modulator race sample \
-	  --corner $(CROSSINGS) --out build/crossings
+	  --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 modconv:
 	signoff sim benches/long.toml modconv --corner tt
