@@ -15,7 +15,9 @@ Tobrel race: the clock generator behind its real up-shifters, controls launched 
 * KLU: the SPARSE solver finds no operating point for the clock generator (doc/design-notes.md)
 .option klu
 
-vdda vdda 0 {vdd}
+* VDDA from 0 V in 1 us, as a part is powered: at full VDDA the level shifters' and the clock
+* generator's latches leave no operating point at ss, -40 C, 3.6 V
+vdda vdda 0 pwl(0 0 1u {vdd})
 vdd vdd 0 {vdd_core}
 
 .subckt race_copy vdd vdda vss skew=0
@@ -89,7 +91,7 @@ set wr_singlescale
 set wr_vecnames
 * a 2 ns maximum step: with the 10 ns default the step after a CLK edge collapsed at a phase
 * node at tt (6.05 us, 50 ns after a falling edge)
-tran 10n 16u 0 2n
+tran 10n 16u 1.5u 2n
 * benches/measure.py race reads these: per copy the controls and the phases at the VDDA side
 let supply = v(vdda)[0]
 echo "vdda = $&supply" > race.in

@@ -11,8 +11,10 @@ Tobrel wakeup: bias and three cores, loaded by the mux, released from power-down
 .include spice/tobrel_lvlup.spice
 .include spice/tobrel_mux.spice
 
-.param t_rel = 5u
-vdda vdda 0 {vdd}
+.param t_rel = 20u
+* VDDA from 0 V in 5 us with PD high, as a part is powered: in power-down at full VDDA no
+* operating point is found at ff, -40 C, 2.7 V with wcs bipolars
+vdda vdda 0 pwl(0 0 5u {vdd})
 vdd  vdd  0 {vdd_core}
 * the controller's a_on: a 1.2 V standard-cell output, 2 ns edge, about 1 kOhm
 von a_on_src 0 pwl(0 0 {t_rel} 0 {t_rel+2n} {vdd_core})
@@ -41,10 +43,10 @@ cvcm vcm 0 0.5p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 125u
+tran 20n 140u
 * benches/measure.py wakeup reads these: the time after t_rel at which the last V_REF
 * settles within 1 mV of its final value, every core started (final V_REF >= 0.9 V)
 wrdata wakeup.txt v(vref0) v(vref1) v(vref2)
-echo "t_rel = 5e-6" > wakeup.in
+echo "t_rel = 20e-6" > wakeup.in
 .endc
 .end

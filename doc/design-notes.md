@@ -414,3 +414,48 @@ signoff/tobrel_core.toml` (DRC, LVS, extraction and core_vref_drift, extracted).
 - **Results.** core_vref_drift 45.8 / 64.4 / 34.4 ppm/C extracted (46.7 / 65.7 / 34.8 on the
   schematic); the planted fault opamp_pair_drain_swap is caught by LVS. Areas: tobrel_opamp
   90.9 x 114.7 um (10,426 um2), tobrel_kuijk 148.7 x 75.4 um (11,213 um2), 21,639 um2 a core.
+
+## Corner crossings
+Run: `make crossings` (benches/crossings.toml, schematic, no mismatch samples) on 2026-12-23, each
+block's shortest bench at four corners that the three sign-off corners do not reach: ss_cold_hv
+(ss, -40 C, VDDA 3.6 V, VDD 1.08 V, wcs passives and bipolars), ff_hot_lv (ff, 125 C, 2.7 V,
+1.32 V, bcs), ss_cold_bcs (ss, -40 C, 2.7 V, 1.08 V, bcs) and ff_hot_wcs (ff, 125 C, 3.6 V,
+1.32 V, wcs). The wake-up bench sets its own temperature and supply (-40 and 125 C, 2.7 and
+3.6 V), so only the process and the passives change there; its figure is the worst of the four.
+The supply and conversion benches were not run at the crossings.
+
+| row (limit) | ss_cold_hv | ff_hot_lv | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|
+| opamp_dc_gain, dB (>= 60) | 73.9 | 69.3 | 69.0 | 71.8 |
+| opamp_supply_offset, uV/V (<= 50) | 8.5 | 7.1 | 17.0 | 1.8 |
+| vref_drift, ppm/C (<= 120) | 63.6 | 34.3 | 31.2 | 64.3 |
+| loop_phase_margin, deg (>= 55) | 85.9 | 86.8 | 86.1 | 86.6 |
+| startup, V (>= 0.9) | 1.060 | 1.059 | 1.053 | 1.071 |
+| wakeup_time, us (<= 50) | 1.65 | 1.26 | 1.29 | 1.53 |
+| powerdown_current, nA (<= 200) | 0.006 | 21.6 | 0.006 | 36.6 |
+| powerdown_vdd_off, nA (<= 200) | 0.008 | 22.1 | 0.007 | 37.1 |
+| modulator_phase_margin, deg (>= 55) | 61.4 | 69.0 | 65.2 | 65.7 |
+| race_margin, ns (>= 100) | 494.2 | 493.9 | 493.8 | 494.2 |
+| clock_nonoverlap, ns (>= 10) | 22.5 | 40.6 | 30.1 | 32.0 |
+| sample_error, uV (<= 100) | 19.8 | 18.8 | 12.3 | 22.1 |
+
+Every row is met at every crossing once the two failures below were mended. The stretch goal on
+V_REF drift (60 ppm/C) is missed at ss_cold_hv and ff_hot_wcs, as it is at ss_cold. The op-amp
+figures are those of the core op-amp, the lowest of the op-amp bench.
+
+- **The race bench found no operating point at ss_cold_hv.** Symptom: gmin and source stepping
+  failed and the transient operating point stopped at node xc0.a_clk. Cause: the bench started at
+  full VDDA, where the up-shifters' and the clock generator's latches have several solutions, and
+  at 3.6 V with VDD at 1.08 V none was found. Fix: VDDA rises from 0 V in 1 us, as a part is
+  powered, and the results are kept from 1.5 us. Runs: race at ss_cold_hv (494.2 ns, 22.5 ns) and
+  at tt, ss_cold, ff_hot (494.3 / 493.8 / 494.2 ns, as before). The case is kept as the project
+  rows race_margin_hv and clock_nonoverlap_hv (ss_cold at VDDA 3.6 V, the same corner).
+- **The wake-up bench found no power-down operating point at ff_hot_wcs, -40 C, 2.7 V.** Symptom:
+  the transient operating point stopped in xbias.xq1 after gmin stepping had failed on floating
+  Kuijk nodes. Cause: the bench started in power-down at full VDDA, where the bias cell's npn and
+  the cores' junctions carry almost no current. Fix: VDDA rises from 0 V in 5 us with PD high and
+  PD is released at 20 us; the figure still counts from the release. Runs: wakeup at ff_hot_wcs,
+  -40 C (1.46 us at 2.7 V, 1.15 us at 3.6 V) and at the three corners (0.93 to 1.65 us, the same
+  as before within 0.02 us). The table's wake-up figures for the other points came from the deck
+  before the change. The case needs a fifth corner, which the sign-off run does not have, so it
+  is held only by `make crossings`.
