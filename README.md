@@ -60,6 +60,7 @@ held to the schematic in signoff/tobrel.toml until the extraction replaces it th
 | conversion_phase_count (own row, phases and bits against N) | 0 | 0 | 0 | 0 | schematic, conversion |
 | race_margin (own row, control change to phase edge) | >= 100 ns | 494.3 | 493.9 | 494.2 | schematic, race |
 | clock_nonoverlap (own row) | >= 10 ns | 27.6 | 32.7 | 29.1 | schematic, race |
+| race_margin_hv, clock_nonoverlap_hv (own rows, ss_cold at VDDA 3.6 V) | >= 100 ns, >= 10 ns | | 494.2, 22.5 | | schematic, race |
 | sample_error (own row, what C_S holds at each phase end) | <= 100 uV | 13.7 | 6.9 | 19.2 | schematic, sample |
 | vref_drift (worst core, box method) | <= 120 ppm/C | 43.9 | 64.8 | 32.7 | schematic, drift |
 | core_vref_drift (one drawn core alone) | <= 120 ppm/C | 45.8 | 64.4 | 34.4 | extracted, core |
@@ -73,6 +74,10 @@ held to the schematic in signoff/tobrel.toml until the extraction replaces it th
 | powerdown_vdd_off (own row, R9) | <= 200 nA | 0.48 | 0.005 | 36.4 | schematic, powerdown |
 | startup_mismatch (own row, 5 samples a corner) | >= 0.9 V | 1.000-1.077 V over all 15 runs | | | schematic, startup |
 | vref_drift_mismatch (own row, 5 samples a corner) | <= 120 ppm/C | 146.6 | 164.9 | 134.6 | schematic, drift: not met (pending) |
+
+Each block's shortest bench was also run at four corner crossings (`make crossings`: ss at -40 C
+and 3.6 V, ff at 125 C and 2.7 V, and ss and ff with the passives and bipolars opposite); every
+row is met there, and the table is in doc/design-notes.md (Corner crossings).
 
 The drawn core: tobrel_opamp 90.9 x 114.7 um and tobrel_kuijk 148.7 x 75.4 um, 21,639 um² a core
 (doc/tobrel_opamp.png, doc/tobrel_kuijk.png); DRC clean in the kit's two KLayout decks, LVS
