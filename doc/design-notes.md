@@ -473,4 +473,7 @@ ideal 1.18 uA pulled out of its ib pin. Nothing below changed the circuit.
   clamps holding ib_c0..2 at VDDA until bias_ok rose (2 of 10 ramps still stopped, fault copy and
   healthy core at ff_hot, five maximum steps each); 20 fF on sx, the extracted value (0 of 13
   fault-copy ramps stopped against 3 of 13 without it, but supply at ss_cold still lost 2 of 5
-  samples). Not fixed (signoff/pending, supply_sensitivity_mismatch and the fault row).
+  samples); 1 pF MIM caps from gnp and gnpb to vss, so that a kick on an ib_c pin would not move
+  the output mirrors' gates (supply with 5 samples still lost 3 at ss_cold and 2 at ff_hot); 1 pF
+  from vbp to vdda and from vgn to vss (the first two ss_cold samples had not finished after 8 and
+  16 minutes against under a minute, and the run was stopped). Not fixed (signoff/pending, supply_sensitivity_mismatch and the fault row).
