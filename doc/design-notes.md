@@ -417,63 +417,62 @@ signoff/tobrel_core.toml` (DRC, LVS, extraction and core_vref_drift, extracted).
 
 ## Operating points and ramp stalls (C6, attempt 2)
 Runs named by bench and corner are `signoff sim signoff/tobrel.toml BENCH --corner CORNER` on
-2026-12-23 (schematic, one thread each). The diagnostic decks (core1, loopop, loopdc and the
-traced copies of the stopped runs) were scratch decks outside the repository, with the corner's
-models and the configuration's options; core1 is one core (tobrel_opamp and tobrel_kuijk) with an
-ideal 1.18 uA pulled out of its ib pin. Nothing below changed the circuit.
+2026-12-23 (schematic, one thread each). The diagnostic decks (core1, loopop, loopdc and the traced
+copies of the stopped runs) were scratch decks outside the repository, with the corner's models and
+the configuration's options. core1 is one core (tobrel_opamp and tobrel_kuijk) with an ideal 1.18 uA
+pulled out of its ib pin. Nothing below changed the circuit.
 
 - **The failed operating points come from the Kuijk start-up sense, not from the bias block.**
   Symptom: drift at tt reaches its -40 C point only through ngspice's transient operating point
-  (dynamic gmin, true gmin and source stepping fail), and the loop bench's circuit without
-  `optran` converges at tt and ff_hot by source stepping and at ss_cold only by the transient
-  (loopop). Cause: core1 alone fails the same way with the tt models at -45 to -20 C and with the
-  ss models at -45 to 0 C (at 0 and 27 C only source stepping converges), so the bias block is not
-  needed for the failure.
-  The same core with the start-up removed converges by dynamic gmin stepping, into the dead state
-  at tt and ff_hot (V_REF 16.7 and 23.1 mV). With the sense replaced by an ideal source that sets
-  sy from V_REF directly (VDDA below 0.75 V, 0 V above, 10 mV wide), core1 converges without the
-  fallback in 10 of 11 cases (tt at -45 to 27 C, ss at -40 to 0 C, ff_hot), and lands on the
+  (dynamic gmin, true gmin and source stepping fail), and the loop bench's circuit without `optran`
+  converges at tt and ff_hot by source stepping and at ss_cold only by the transient (loopop).
+  Cause: core1 alone fails the same way with the tt models at -45 to -20 C and with the ss models at
+  -45 to 0 C (at 0 and 27 C only source stepping converges), so the bias block is not needed for the
+  failure. The same core with the start-up removed converges by dynamic gmin stepping, into the dead
+  state at tt and ff_hot (V_REF 16.7 and 23.1 mV). With the sense replaced by an ideal source that
+  sets sy from V_REF directly (VDDA below 0.75 V, 0 V above, 10 mV wide), core1 converges without
+  the fallback in 10 of 11 cases (tt at -45 to 27 C, ss at -40 to 0 C, ff_hot), and lands on the
   running state. The sense node sx is held high only by xspu2's 0.05-0.13 uA, so under the large
   gmin of the first steps it sits low, the injectors are off and the core relaxes into its dead
-  state; when gmin has fallen far enough for sx to rise, the injectors turn on and the dead state
+  state. When gmin has fallen far enough for sx to rise, the injectors turn on and the dead state
   vanishes, a fold that the stepping cannot cross. Source stepping meets the same kind of fold at
   low VDDA: a quasi-static VDDA sweep of the loop circuit at ss_cold (loopdc) needed the transient
-  operating point at 14 points between 0.55 and 0.71 V, and above 0.71 V the sense had released
-  with V_REF at 0.58 V, lifted by the injectors alone while the op-amp could not yet regulate.
-  Ideal resistors in place of the rppd units changed which temperatures failed (tt models: -40
-  and -20 C converged, -45 and -35 C did not), so the rppd model is not the cause; its warning "V(i2,c)
+  operating point at 14 points between 0.55 and 0.71 V, and above 0.71 V the sense had released with
+  V_REF at 0.58 V, lifted by the injectors alone while the op-amp could not yet regulate. Ideal
+  resistors in place of the rppd units changed which temperatures failed (tt models: -40 and -20 C
+  converged, -45 and -35 C did not), so the rppd model is not the cause. Its warning "V(i2,c)
   voltage is greater than specified by vmax" only means that a Newton iterate had put a Kuijk node
-  beyond 9.9e9 V. Tried on core1 and not kept: a second pull-up on sx switched by sy (0.3/40 um,
-  on only while injecting) with the sense device widened to 2/4 um, which still needed the
-  fallback at every point from -45 to 0 C with either model set (8 of 12 cases), because the
-  inverter drives sy high whenever sx collapses. Not fixed: the mend is a start-up sense in
-  tobrel_kuijk whose weakly held state is the injecting one and whose release needs a running
-  loop, with the layout and the drawn core's sign-off to follow; loop.sp must then lose its `optran` line (signoff/pending,
+  beyond 9.9e9 V. Tried on core1 and not kept: a second pull-up on sx switched by sy (0.3/40 um, on
+  only while injecting) with the sense device widened to 2/4 um, which still needed the fallback at
+  every point from -45 to 0 C with either model set (8 of 12 cases), because the inverter drives sy
+  high whenever sx collapses. Not fixed: the mend is a start-up sense in tobrel_kuijk whose weakly
+  held state is the injecting one and whose release needs a running loop, with the layout and the
+  drawn core's sign-off to follow. loop.sp must then lose its `optran` line (signoff/pending,
   bias_fallback_op).
 - **Ramp stalls in xbias.xq1 come with the cores' start-up switching.** Symptom: supply with 5
   samples stops in 3 of 5 runs at ss_cold (47.4, 54.2 and 56.6 us, VDDA 1.28-1.53 V, xbias.xq1 or
-  node xbias.vbp) and in 2 of 5 at ff_hot (27.5 and 30.6 us, VDDA 0.74 and 0.83 V); the fault copy
+  node xbias.vbp) and in 2 of 5 at ff_hot (27.5 and 30.6 us, VDDA 0.74 and 0.83 V). The fault copy
   with tests/faults/startup_inject_vb.patch stops at ff_hot at 31.3 us (VDDA 1.13 V), while at tt
-  and ss_cold it finishes and is caught (startup.vref_min_v 5.8 mV and 3.2 mV). Cause: traced
-  copies of these decks show every core's sx swinging rail to rail within about 50 ns, again and
-  again, while V_REF hovers at 0.4-0.9 V and the op-amp has too little headroom to reach 1.06 V.
-  The injectors lift V_REF past the release threshold by themselves, turn off, and it falls back;
-  the start-up has no hysteresis, so it relaxes as long as VDDA stays in that range. In the fault
-  copy at ff_hot this lasts from 24 to 31 us (VDDA 0.85-1.13 V) and the stop falls at its end,
-  where the bias cell starts. At ss_cold, supply samples 2, 3 and 5 stop. A copy of sample 5
-  stops exactly as in its run (47.36 us, xbias.xq1), 1.8 us after the bias cell started and while
-  the three cores' injectors first turn on together (sx rising through the inverter's threshold,
-  sy falling from 1.27 to 0.6 V); with the cores fed from ideal 1.18 uA sinks instead of
-  ib_c0..2, or with the cores taken out and the bias outputs loaded alone, the same copy runs
-  through. A copy of sample 2 (it ran through with a shorter save list) chattered at 47.3-48.0 and
-  56.2-57.7 us; sample 3's stop (56.6 us, node xbias.vbp) falls in the second window, sample 2's
-  own stop at 54.2 us in neither. The ff_hot supply stops were not traced. So every traced stop
-  falls at a switching event of the cores' start-up, and it needs the cores' ib pins on the bias
-  block's output cascodes, which carry each event to its mirror gates. Tried and not kept: PMOS
-  clamps holding ib_c0..2 at VDDA until bias_ok rose (2 of 10 ramps still stopped, fault copy and
-  healthy core at ff_hot, five maximum steps each); 20 fF on sx, the extracted value (0 of 13
-  fault-copy ramps stopped against 3 of 13 without it, but supply at ss_cold still lost 2 of 5
-  samples); 1 pF MIM caps from gnp and gnpb to vss, so that a kick on an ib_c pin would not move
-  the output mirrors' gates (supply with 5 samples still lost 3 at ss_cold and 2 at ff_hot); 1 pF
-  from vbp to vdda and from vgn to vss (the first two ss_cold samples had not finished after 8 and
-  16 minutes against under a minute, and the run was stopped). Not fixed (signoff/pending, supply_sensitivity_mismatch and the fault row).
+  and ss_cold it finishes and is caught (startup.vref_min_v 5.8 mV and 3.2 mV). Cause: traced copies
+  of these decks show every core's sx swinging rail to rail within about 50 ns, again and again,
+  while V_REF hovers at 0.4-0.9 V and the op-amp has too little headroom to reach 1.06 V. The
+  injectors lift V_REF past the release threshold by themselves, turn off, and it falls back. The
+  start-up has no hysteresis, so it relaxes as long as VDDA stays in that range. In the fault copy
+  at ff_hot this lasts from 24 to 31 us (VDDA 0.85-1.13 V) and the stop falls at its end, where the
+  bias cell starts. At ss_cold, supply samples 2, 3 and 5 stop. A copy of sample 5 stops exactly as
+  in its run (47.36 us, xbias.xq1), 1.8 us after the bias cell started and while the three cores'
+  injectors first turn on together (sx rising through the inverter's threshold, sy falling from 1.27
+  to 0.6 V). With the cores fed from ideal 1.18 uA sinks instead of ib_c0..2, or with the cores
+  taken out and the bias outputs loaded alone, the same copy runs through. A copy of sample 2 (it
+  ran through with a shorter save list) chattered at 47.3-48.0 and 56.2-57.7 us; sample 3's stop
+  (56.6 us, node xbias.vbp) falls in the second window, sample 2's own stop at 54.2 us in neither.
+  The ff_hot supply stops were not traced. So every traced stop falls at a switching event of the
+  cores' start-up, and it needs the cores' ib pins on the bias block's output cascodes, which carry
+  each event to its mirror gates. Tried and not kept: PMOS clamps holding ib_c0..2 at VDDA until
+  bias_ok rose (2 of 10 ramps still stopped, fault copy and healthy core at ff_hot, five maximum
+  steps each); 20 fF on sx, the extracted value (0 of 13 fault-copy ramps stopped against 3 of 13
+  without it, but supply at ss_cold still lost 2 of 5 samples); 1 pF MIM caps from gnp and gnpb to
+  vss, so that a kick on an ib_c pin would not move the output mirrors' gates (supply with 5 samples
+  still lost 3 at ss_cold and 2 at ff_hot); 1 pF from vbp to vdda and from vgn to vss (the first two
+  ss_cold samples had not finished after 8 and 16 minutes against under a minute, and the run was
+  stopped). Not fixed (signoff/pending, supply_sensitivity_mismatch and the fault row).
