@@ -427,27 +427,28 @@ pulled out of its ib pin. Nothing below changed the circuit.
   (dynamic gmin, true gmin and source stepping fail), and the loop bench's circuit without `optran`
   converges at tt and ff_hot by source stepping and at ss_cold only by the transient (loopop).
   Cause: core1 alone fails the same way with the tt models at -45 to -20 C and with the ss models at
-  -45 to 0 C (at 0 and 27 C only source stepping converges), so the bias block is not needed for the
-  failure. The same core with the start-up removed converges by dynamic gmin stepping, into the dead
-  state at tt and ff_hot (V_REF 16.7 and 23.1 mV). With the sense replaced by an ideal source that
-  sets sy from V_REF directly (VDDA below 0.75 V, 0 V above, 10 mV wide), core1 converges without
-  the fallback in 10 of 11 cases (tt at -45 to 27 C, ss at -40 to 0 C, ff_hot), and lands on the
-  running state. The sense node sx is held high only by xspu2's 0.05-0.13 uA, so under the large
-  gmin of the first steps it sits low, the injectors are off and the core relaxes into its dead
-  state. When gmin has fallen far enough for sx to rise, the injectors turn on and the dead state
-  vanishes, a fold that the stepping cannot cross. Source stepping meets the same kind of fold at
-  low VDDA: a quasi-static VDDA sweep of the loop circuit at ss_cold (loopdc) needed the transient
-  operating point at 14 points between 0.55 and 0.71 V, and above 0.71 V the sense had released with
-  V_REF at 0.58 V, lifted by the injectors alone while the op-amp could not yet regulate. Ideal
-  resistors in place of the rppd units changed which temperatures failed (tt models: -40 and -20 C
-  converged, -45 and -35 C did not), so the rppd model is not the cause. Its warning "V(i2,c)
-  voltage is greater than specified by vmax" only means that a Newton iterate had put a Kuijk node
-  beyond 9.9e9 V. Tried on core1 and not kept: a second pull-up on sx switched by sy (0.3/40 um, on
-  only while injecting) with the sense device widened to 2/4 um, which still needed the fallback at
-  every point from -45 to 0 C with either model set (8 of 12 cases), because the inverter drives sy
-  high whenever sx collapses. Not fixed: the mend is a start-up sense in tobrel_kuijk whose weakly
-  held state is the injecting one and whose release needs a running loop, with the layout and the
-  drawn core's sign-off to follow. loop.sp must then lose its `optran` line (signoff/pending,
+  -45 to 0 C (with the tt models at 0 C and with both at 27 C only source stepping converges), so
+  the bias block is not needed for the failure. The same core with the start-up removed converges by
+  dynamic gmin stepping, into the dead state at tt and ff_hot (V_REF 16.7 and 23.1 mV). With the
+  sense replaced by an ideal source that sets sy from V_REF directly (VDDA below 0.75 V, 0 V above,
+  10 mV wide), core1 converges without the fallback in 11 of 12 cases (tt at -45 to 27 C, ss at -40
+  to 0 C, ff_hot, not ss at -45 C), and lands on the running state where that was printed (tt and ss
+  at -40 C). The sense node sx is held high only by xspu2's 0.05-0.13 uA, so under the large gmin of
+  the first steps it sits low, the injectors are off and the core relaxes into its dead state. When
+  gmin has fallen far enough for sx to rise, the injectors turn on and the dead state vanishes, a
+  fold that the stepping cannot cross. Source stepping meets the same kind of fold at low VDDA: a
+  quasi-static VDDA sweep of the loop circuit at ss_cold (loopdc) needed the transient operating
+  point at 14 points between 0.55 and 0.71 V, and above 0.71 V the sense had released with V_REF at
+  0.58 V, lifted by the injectors alone while the op-amp could not yet regulate. Ideal resistors in
+  place of the rppd units changed which temperatures failed (tt models: -40 and -20 C converged, -45
+  and -35 C did not), so the rppd model is not the cause. Its warning "V(i2,c) voltage is greater
+  than specified by vmax" only means that a Newton iterate had put a Kuijk node beyond 9.9e9 V.
+  Tried on core1 and not kept: a second pull-up on sx switched by sy (0.3/40 um, on only while
+  injecting) with the sense device widened to 2/4 um, which still needed the fallback at every point
+  from -45 to 0 C with either model set (8 of 12 cases), because the inverter drives sy high
+  whenever sx collapses. Not fixed: the mend is a start-up sense in tobrel_kuijk whose weakly held
+  state is the injecting one and whose release needs a running loop, with the layout and the drawn
+  core's sign-off to follow. loop.sp must then lose its `optran` line (signoff/pending,
   bias_fallback_op).
 - **Ramp stalls in xbias.xq1 come with the cores' start-up switching.** Symptom: supply with 5
   samples stops in 3 of 5 runs at ss_cold (47.4, 54.2 and 56.6 us, VDDA 1.28-1.53 V, xbias.xq1 or
