@@ -477,3 +477,55 @@ pulled out of its ib pin. Nothing below changed the circuit.
   still lost 3 at ss_cold and 2 at ff_hot); 1 pF from vbp to vdda and from vgn to vss (the first two
   ss_cold samples had not finished after 8 and 16 minutes against under a minute, and the run was
   stopped). Not fixed (signoff/pending, supply_sensitivity_mismatch and the fault row).
+
+## Start-up sense with hysteresis (C6, attempt 3)
+The runs below are `signoff sim signoff/tobrel.toml BENCH --corner CORNER` on 2026-12-23
+(schematic, one thread each), on scratch copies of the repository with the trial netlist of
+tobrel_kuijk in place. core1 is the one-core deck of attempt 2 (tobrel_opamp and tobrel_kuijk
+with an ideal 1.18 uA bias), here run with the tt, ss and ff model sets at -45, -40, -35, -20, 0,
+27, 85 and 125 C. None of the trials is in the repository.
+
+The trial sense is a latch. sx is held high by a PMOS gated by sy (xsfb) for as long as the
+injectors run, and xssn, gated by V_REF, has to pull it down against that current. Once sx falls,
+sy rises and turns xsfb off, so the released state draws no current through xsfb. The state re-arms
+only when V_REF falls far enough for xspu2 (0.3/100 um) to win over xssn again. A DC sweep of the
+latch alone put the release at V_REF 0.69-0.97 V and the re-arming at 0.50-0.78 V, from ff at 125 C
+and 2.7 V up to ss at -45 C and 3.6 V, with xssn 0.5/2.4 um and xsfb 0.3/30 um. The injectors and
+xspu2 take their supply through the pd switch xspu1, so pd high stops the injection and leaves the
+latch armed for the next wake-up (xspd is removed).
+
+- **The hysteresis does not remove the operating-point fallback.** Symptom: with the latch, core1
+  still needs ngspice's transient operating point in 14 of 24 cases (tt and ss from -45 to 0 C, ff
+  from -45 to -20 C). At tt that is one point more than attempt 2 found (0 C). Every case lands on
+  the released, running state (V_REF 1.052-1.071 V, sy high). Cause: the injecting state itself does
+  not converge by stepping. With the sense device removed, so that the injectors never turn off,
+  core1 still failed gmin and source stepping at tt -45 C (no solution at all), ss 0 C and ff -20 C,
+  and V_REF settled 34 mV higher on the injectors' current. A plain pull-up of 1-2 uA on sx, gated
+  by V_REF and without feedback, converged by stepping at ss 0 C, ff -20 C and tt 27 C, but not at
+  tt -45 C, and it draws its current for as long as the core runs. Not fixed: the fold lies in the
+  core with its injectors on at low temperature, so the sense alone cannot remove it.
+- **The ramp stalls in the bias block move with the sizing and do not go away.** Symptom: with the
+  latch the start-up bench is met at tt, ss_cold and ff_hot (1.0604 / 1.0597 / 1.0586 V), as before.
+  The supply bench, met nominally at every corner before, stops at tt ("timestep too small" at 39.2
+  us in xbias.xq2a), while ss_cold and ff_hot are met (0.00098 and 0.0427 C/V, as before). The loop
+  bench without its `optran` line is met at tt and ff_hot (86.1 and 86.0 deg), but at ss_cold its
+  operating point fails even through the transient. The drift bench at tt gives 44.0 ppm/C (43.9
+  before). Supply with 5 samples lost 2 of 5 at ss_cold (samples 3 and 5, xbias.xq1 at 54.3 and 54.9
+  us) and 1 of 5 at ff_hot (sample 1, xbias.xq1 at 25.0 us), against 3 and 2 of 5 before. A first
+  sizing (xssn 0.5/1.2 um, xsfb 0.3/10 um) stopped in xbias.xq1 in startup at ff_hot (24.3 us) and
+  in supply at tt (46.8 us) and ss_cold (54.1 us), and its wakeup bench at tt had no operating point
+  at -40 C and 2.7 V. Two other sizings (xssn 0.5/3.6 um with xsfb 0.3/30 um, and the first sizing
+  with the injectors on VDDA and xspd kept) each passed startup at tt and ff_hot, supply at tt and
+  ss_cold and loop at ff_hot without `optran`, but were not run further. Cause: not found. Every
+  stop is again in the bias block, and small changes of the start-up move the stops between benches
+  and corners, so the latch does not make the ramp robust. Not fixed.
+- **The planted start-up fault is not caught with the latch.** Symptom: the fault copy (the injector
+  for node A wired to node B, the patch rewritten for the new netlist) gives the healthy figures at
+  tt and ss_cold (startup.vref_min_v 1.0604 and 1.0597 V) and is caught only at ff_hot (13.9 mV,
+  without a stop). Cause: not traced. With the nominal op-amp the latch lets the core reach V_REF at
+  tt and ss_cold with the B side lifted, so the row no longer goes from pass to fail at every
+  corner. Not fixed.
+- **Layout.** The trial cell was drawn (tobrel_kuijk 181.6 x 75.0 um, the 0.3/30 um xsfb added to
+  the PMOS row). LVS passed, but DRC failed LU.a on it, because no nwell tie lies within 20 um of
+  part of its active area. A tap beside it, as for xspu2, would mend that. The circuit was not kept,
+  so neither was the layout.
