@@ -488,7 +488,8 @@ with an ideal 1.18 uA bias), here run with the tt, ss and ff model sets at -45, 
 The trial sense is a latch. sx is held high by a PMOS gated by sy (xsfb) for as long as the
 injectors run, and xssn, gated by V_REF, has to pull it down against that current. Once sx falls,
 sy rises and turns xsfb off, so the released state draws no current through xsfb. The state re-arms
-only when V_REF falls far enough for xspu2 (0.3/100 um) to win over xssn again. A DC sweep of the
+only when V_REF falls far enough for xspu2 (0.3/100 um) to win over xssn again, and xspu2 still
+draws its 0.05-0.13 uA through xssn while the core runs. A DC sweep of the
 latch alone put the release at V_REF 0.69-0.97 V and the re-arming at 0.50-0.78 V, from ff at 125 C
 and 2.7 V up to ss at -45 C and 3.6 V, with xssn 0.5/2.4 um and xsfb 0.3/30 um. The injectors and
 xspu2 take their supply through the pd switch xspu1, so pd high stops the injection and leaves the
@@ -525,6 +526,15 @@ latch armed for the next wake-up (xspd is removed).
   without a stop). Cause: not traced. With the nominal op-amp the latch lets the core reach V_REF at
   tt and ss_cold with the B side lifted, so the row no longer goes from pass to fail at every
   corner. Not fixed.
+- **The wake-up from power-down loses its operating point at -40 C.** Symptom: with the latch, the
+  wakeup bench has no operating point at -40 C at tt (2.7 V) and at ff_hot (2.7 and 3.6 V), even
+  through the transient fallback, while the other points are met (ss_cold 1.21-1.64 us). Before,
+  wakeup at tt was met at all four points (1.08-1.41 us). Cause: not checked. In power-down the
+  trial leaves spu, the supply node of the injectors and of xspu2, held only by devices that are
+  off, which is a likely cause. Not fixed. With the same netlist, startup with 5 samples is met at
+  ss_cold (1.0261-1.0758 V) and ff_hot (1.0004-1.0748 V), and drift gives 44.0 / 64.8 / 34.8 ppm/C
+  at tt, ss_cold and ff_hot (43.9 / 64.8 / 32.7 before). The powerdown bench was started at the
+  three corners but stopped before it finished, so it has no figure.
 - **Layout.** The trial cell was drawn (tobrel_kuijk 181.6 x 75.0 um, the 0.3/30 um xsfb added to
   the PMOS row). LVS passed, but DRC failed LU.a on it, because no nwell tie lies within 20 um of
   part of its active area. A tap beside it, as for xspu2, would mend that. The circuit was not kept,
