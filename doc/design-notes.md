@@ -459,3 +459,128 @@ figures are those of the core op-amp, the lowest of the op-amp bench.
   as before within 0.02 us). The table's wake-up figures for the other points came from the deck
   before the change. The case needs a fifth corner, which the sign-off run does not have, so it
   is held only by `make crossings`.
+
+## Operating points and ramp stalls (C6, attempt 2)
+Runs named by bench and corner are `signoff sim signoff/tobrel.toml BENCH --corner CORNER` on
+2026-12-23 (schematic, one thread each). The diagnostic decks (core1, loopop, loopdc and the traced
+copies of the stopped runs) were scratch decks outside the repository, with the corner's models and
+the configuration's options. core1 is one core (tobrel_opamp and tobrel_kuijk) with an ideal 1.18 uA
+pulled out of its ib pin. Nothing below changed the circuit.
+
+- **The failed operating points come from the Kuijk start-up sense, not from the bias block.**
+  Symptom: drift at tt reaches its -40 C point only through ngspice's transient operating point
+  (dynamic gmin, true gmin and source stepping fail), and the loop bench's circuit without `optran`
+  converges at tt and ff_hot by source stepping and at ss_cold only by the transient (loopop).
+  Cause: core1 alone fails the same way with the tt models at -45 to -20 C and with the ss models at
+  -45 to 0 C (with the tt models at 0 C and with both at 27 C only source stepping converges), so
+  the bias block is not needed for the failure. The same core with the start-up removed converges by
+  dynamic gmin stepping, into the dead state at tt and ff_hot (V_REF 16.7 and 23.1 mV). With the
+  sense replaced by an ideal source that sets sy from V_REF directly (VDDA below 0.75 V, 0 V above,
+  10 mV wide), core1 converges without the fallback in 11 of 12 cases (tt at -45 to 27 C, ss at -40
+  to 0 C, ff_hot, not ss at -45 C), and lands on the running state where that was printed (tt and ss
+  at -40 C). The sense node sx is held high only by xspu2's 0.05-0.13 uA, so under the large gmin of
+  the first steps it sits low, the injectors are off and the core relaxes into its dead state. When
+  gmin has fallen far enough for sx to rise, the injectors turn on and the dead state vanishes, a
+  fold that the stepping cannot cross. Source stepping meets the same kind of fold at low VDDA: a
+  quasi-static VDDA sweep of the loop circuit at ss_cold (loopdc) needed the transient operating
+  point at 14 points between 0.55 and 0.71 V, and above 0.71 V the sense had released with V_REF at
+  0.58 V, lifted by the injectors alone while the op-amp could not yet regulate. Ideal resistors in
+  place of the rppd units changed which temperatures failed (tt models: -40 and -20 C converged, -45
+  and -35 C did not), so the rppd model is not the cause. Its warning "V(i2,c) voltage is greater
+  than specified by vmax" only means that a Newton iterate had put a Kuijk node beyond 9.9e9 V.
+  Tried on core1 and not kept: a second pull-up on sx switched by sy (0.3/40 um, on only while
+  injecting) with the sense device widened to 2/4 um, which still needed the fallback at every point
+  from -45 to 0 C with either model set (8 of 12 cases), because the inverter drives sy high
+  whenever sx collapses. Not fixed: the mend is a start-up sense in tobrel_kuijk whose weakly held
+  state is the injecting one and whose release needs a running loop, with the layout and the drawn
+  core's sign-off to follow. loop.sp must then lose its `optran` line (signoff/pending,
+  bias_fallback_op).
+- **Ramp stalls in xbias.xq1 come with the cores' start-up switching.** Symptom: supply with 5
+  samples stops in 3 of 5 runs at ss_cold (47.4, 54.2 and 56.6 us, VDDA 1.28-1.53 V, xbias.xq1 or
+  node xbias.vbp) and in 2 of 5 at ff_hot (27.5 and 30.6 us, VDDA 0.74 and 0.83 V). The fault copy
+  with tests/faults/startup_inject_vb.patch stops at ff_hot at 31.3 us (VDDA 1.13 V), while at tt
+  and ss_cold it finishes and is caught (startup.vref_min_v 5.8 mV and 3.2 mV). Cause: traced copies
+  of these decks show every core's sx swinging rail to rail within about 50 ns, again and again,
+  while V_REF hovers at 0.4-0.9 V and the op-amp has too little headroom to reach 1.06 V. The
+  injectors lift V_REF past the release threshold by themselves, turn off, and it falls back. The
+  start-up has no hysteresis, so it relaxes as long as VDDA stays in that range. In the fault copy
+  at ff_hot this lasts from 24 to 31 us (VDDA 0.85-1.13 V) and the stop falls at its end, where the
+  bias cell starts. At ss_cold, supply samples 2, 3 and 5 stop. A copy of sample 5 stops exactly as
+  in its run (47.36 us, xbias.xq1), 1.8 us after the bias cell started and while the three cores'
+  injectors first turn on together (sx rising through the inverter's threshold, sy falling from 1.27
+  to 0.6 V). With the cores fed from ideal 1.18 uA sinks instead of ib_c0..2, or with the cores
+  taken out and the bias outputs loaded alone, the same copy runs through. A copy of sample 2 (it
+  ran through with a shorter save list) chattered at 47.3-48.0 and 56.2-57.7 us; sample 3's stop
+  (56.6 us, node xbias.vbp) falls in the second window, sample 2's own stop at 54.2 us in neither.
+  The ff_hot supply stops were not traced. So every traced stop falls at a switching event of the
+  cores' start-up, and it needs the cores' ib pins on the bias block's output cascodes, which carry
+  each event to its mirror gates. Tried and not kept: PMOS clamps holding ib_c0..2 at VDDA until
+  bias_ok rose (2 of 10 ramps still stopped, fault copy and healthy core at ff_hot, five maximum
+  steps each); 20 fF on sx, the extracted value (0 of 13 fault-copy ramps stopped against 3 of 13
+  without it, but supply at ss_cold still lost 2 of 5 samples); 1 pF MIM caps from gnp and gnpb to
+  vss, so that a kick on an ib_c pin would not move the output mirrors' gates (supply with 5 samples
+  still lost 3 at ss_cold and 2 at ff_hot); 1 pF from vbp to vdda and from vgn to vss (the first two
+  ss_cold samples had not finished after 8 and 16 minutes against under a minute, and the run was
+  stopped). Not fixed (signoff/pending, supply_sensitivity_mismatch and the fault row).
+
+## Start-up sense with hysteresis (C6, attempt 3)
+The runs below are `signoff sim signoff/tobrel.toml BENCH --corner CORNER` on 2026-12-23
+(schematic, one thread each), on scratch copies of the repository with the trial netlist of
+tobrel_kuijk in place. core1 is the one-core deck of attempt 2 (tobrel_opamp and tobrel_kuijk
+with an ideal 1.18 uA bias), here run with the tt, ss and ff model sets at -45, -40, -35, -20, 0,
+27, 85 and 125 C. None of the trials is in the repository.
+
+The trial sense is a latch. sx is held high by a PMOS gated by sy (xsfb) for as long as the
+injectors run, and xssn, gated by V_REF, has to pull it down against that current. Once sx falls,
+sy rises and turns xsfb off, so the released state draws no current through xsfb. The state re-arms
+only when V_REF falls far enough for xspu2 (0.3/100 um) to win over xssn again, and xspu2 still
+draws its 0.05-0.13 uA through xssn while the core runs. A DC sweep of the
+latch alone put the release at V_REF 0.69-0.97 V and the re-arming at 0.50-0.78 V, from ff at 125 C
+and 2.7 V up to ss at -45 C and 3.6 V, with xssn 0.5/2.4 um and xsfb 0.3/30 um. The injectors and
+xspu2 take their supply through the pd switch xspu1, so pd high stops the injection and leaves the
+latch armed for the next wake-up (xspd is removed).
+
+- **The hysteresis does not remove the operating-point fallback.** Symptom: with the latch, core1
+  still needs ngspice's transient operating point in 14 of 24 cases (tt and ss from -45 to 0 C, ff
+  from -45 to -20 C). At tt that is one point more than attempt 2 found (0 C). Every case lands on
+  the released, running state (V_REF 1.052-1.071 V, sy high). Cause: the injecting state itself does
+  not converge by stepping. With the sense device removed, so that the injectors never turn off,
+  core1 still failed gmin and source stepping at tt -45 C (no solution at all), ss 0 C and ff -20 C,
+  and V_REF settled 34 mV higher on the injectors' current. A plain pull-up of 1-2 uA on sx, gated
+  by V_REF and without feedback, converged by stepping at ss 0 C, ff -20 C and tt 27 C, but not at
+  tt -45 C, and it draws its current for as long as the core runs. Not fixed: the fold lies in the
+  core with its injectors on at low temperature, so the sense alone cannot remove it.
+- **The ramp stalls in the bias block move with the sizing and do not go away.** Symptom: with the
+  latch the start-up bench is met at tt, ss_cold and ff_hot (1.0604 / 1.0597 / 1.0586 V), as before.
+  The supply bench, met nominally at every corner before, stops at tt ("timestep too small" at 39.2
+  us in xbias.xq2a), while ss_cold and ff_hot are met (0.00098 and 0.0427 C/V, as before). The loop
+  bench without its `optran` line is met at tt and ff_hot (86.1 and 86.0 deg), but at ss_cold its
+  operating point fails even through the transient. The drift bench at tt gives 44.0 ppm/C (43.9
+  before). Supply with 5 samples lost 2 of 5 at ss_cold (samples 3 and 5, xbias.xq1 at 54.3 and 54.9
+  us) and 1 of 5 at ff_hot (sample 1, xbias.xq1 at 25.0 us), against 3 and 2 of 5 before. A first
+  sizing (xssn 0.5/1.2 um, xsfb 0.3/10 um) stopped in xbias.xq1 in startup at ff_hot (24.3 us) and
+  in supply at tt (46.8 us) and ss_cold (54.1 us), and its wakeup bench at tt had no operating point
+  at -40 C and 2.7 V. Two other sizings (xssn 0.5/3.6 um with xsfb 0.3/30 um, and the first sizing
+  with the injectors on VDDA and xspd kept) each passed startup at tt and ff_hot, supply at tt and
+  ss_cold and loop at ff_hot without `optran`, but were not run further. Cause: not found. Every
+  stop is again in the bias block, and small changes of the start-up move the stops between benches
+  and corners, so the latch does not make the ramp robust. Not fixed.
+- **The planted start-up fault is not caught with the latch.** Symptom: the fault copy (the injector
+  for node A wired to node B, the patch rewritten for the new netlist) gives the healthy figures at
+  tt and ss_cold (startup.vref_min_v 1.0604 and 1.0597 V) and is caught only at ff_hot (13.9 mV,
+  without a stop). Cause: not traced. With the nominal op-amp the latch lets the core reach V_REF at
+  tt and ss_cold with the B side lifted, so the row no longer goes from pass to fail at every
+  corner. Not fixed.
+- **The wake-up from power-down loses its operating point at -40 C.** Symptom: with the latch, the
+  wakeup bench has no operating point at -40 C at tt (2.7 V) and at ff_hot (2.7 and 3.6 V), even
+  through the transient fallback, while the other points are met (ss_cold 1.21-1.64 us). Before,
+  wakeup at tt was met at all four points (1.08-1.41 us). Cause: not checked. In power-down the
+  trial leaves spu, the supply node of the injectors and of xspu2, held only by devices that are
+  off, which is a likely cause. Not fixed. With the same netlist, startup with 5 samples is met at
+  ss_cold (1.0261-1.0758 V) and ff_hot (1.0004-1.0748 V), and drift gives 44.0 / 64.8 / 34.8 ppm/C
+  at tt, ss_cold and ff_hot (43.9 / 64.8 / 32.7 before). The powerdown bench was started at the
+  three corners but stopped before it finished, so it has no figure.
+- **Layout.** The trial cell was drawn (tobrel_kuijk 181.6 x 75.0 um, the 0.3/30 um xsfb added to
+  the PMOS row). LVS passed, but DRC failed LU.a on it, because no nwell tie lies within 20 um of
+  part of its active area. A tap beside it, as for xspu2, would mend that. The circuit was not kept,
+  so neither was the layout.
