@@ -4,16 +4,17 @@
 #   make modconv    the modulator alone converting fixed inputs at typical (about 40 minutes)
 #   make test       the project's own tests, then the sign-off run of every configuration
 #   make logic      the controller's directed self-checking bench in Icarus
-#   make unit       tests of the project's measurement code (benches/measure.py)
+#   make unit       tests of the project's measurement code and tools
 #   make signoff    signoff run on each configuration in signoff/
 #   make layout     the drawn leaves' GDS (build/layout/) and their pictures (doc/)
+#   make pex        the Kuijk network's extraction with selft=0 on its npns (build/pex/)
 #   make crossings  each block's shortest bench at the corner crossings (benches/crossings.toml)
 
 IVERILOG ?= iverilog
 VVP      ?= vvp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl convert modconv test logic unit signoff layout crossings clean
+.PHONY: all rtl convert modconv test logic unit signoff layout pex crossings clean
 
 all: rtl
 
@@ -34,6 +35,13 @@ build/layout/tobrel_opamp.gds: layout/tobrel_opamp.py
 
 build/layout/tobrel_kuijk.gds: layout/tobrel_kuijk.py layout/tobrel_opamp.py
 	klayout -zz -r $<
+
+pex: build/pex/tobrel_kuijk.spice
+
+build/pex/tobrel_kuijk.spice: build/layout/tobrel_kuijk.gds spice/tobrel_kuijk.spice tools/extracted_npn.py
+	@mkdir -p build/pex
+	signoff extract signoff/tobrel_core.toml tobrel_kuijk
+	python3 tools/extracted_npn.py build/extracted/tobrel_kuijk.spice $@
 
 convert: rtl
 	signoff sim signoff/tobrel.toml conversion --corner tt
