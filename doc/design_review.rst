@@ -101,7 +101,7 @@ risk), minor (a figure is shown less well than it should be).
      - tobrel_kuijk has a vdda port and two injectors that drive the core until V_REF passes a
        threshold
      - rows startup, startup_mismatch, wakeup_mismatch; planted fault startup_injector_on_vb
-     - fixed; startup_mismatch 15 of 15 runs start (startup, 5 samples a corner); the planted fault is caught
+     - fixed; startup_mismatch 15 of 15 runs start (startup, 5 samples a corner); the planted fault is not caught, because the op-amp lifts V_REF on the ramp by itself (pending)
    * - S2
      - loss of bias_ok turned off the bias that must raise it again
      - serious

@@ -414,3 +414,74 @@ signoff/tobrel_core.toml` (DRC, LVS, extraction and core_vref_drift, extracted).
 - **Results.** core_vref_drift 45.8 / 64.4 / 34.4 ppm/C extracted (46.7 / 65.7 / 34.8 on the
   schematic); the planted fault opamp_pair_drain_swap is caught by LVS. Areas: tobrel_opamp
   90.9 x 114.7 um (10,426 um2), tobrel_kuijk 148.7 x 75.4 um (11,213 um2), 21,639 um2 a core.
+
+## Mismatch of the drift row and the extraction in the main configuration
+Runs are `signoff sim signoff/tobrel.toml BENCH` on 2026-12-23, one thread each. The perturbation
+and mm_ok decks were scratch copies of the drift bench (schematic, not committed); one core in each
+copy carries the change and the other two stay nominal.
+
+- **The drift row over mismatch is set by the npn areas, not by the op-amp.** Symptom:
+  vref_drift_mismatch 75.5-164.9 ppm/C at ss_cold, 3 of 5 samples over 120 ppm/C (drift with 5
+  samples, ss_cold, schematic). Cause: the kit draws the emitter area of every npn13G2 instance
+  with a standard deviation of 10 % (qarea in its mismatch library), whatever Nx is. Q1 is one unit
+  against the mean of eight Q2 units, so dV_BE carries an error of about 0.106 V_T (one sigma),
+  which is PTAT and is multiplied by R_P2/R_P1 = 6.5. One sigma of Q1's area alone (+10 %) tilts
+  V_REF by -67 ppm/C (perturbation deck, ss_cold). The op-amp's terms, per unit change of one
+  device, are listed below; with the kit's sigmas they add up to about 9 ppm/C of slope (one
+  sigma), against about 70 ppm/C from the npns. The Vth mismatch of the pair shifts V_REF by a
+  constant and does not tilt it; the mirror's Vth and the current factors of pair and mirror tilt
+  it, the mirror's Vth most.
+
+  | change in one core's op-amp or network | V_REF at 27 C | V_REF slope | kit sigma of the device |
+  |---|---|---|---|
+  | XM1 Vth +1 mV (gate source) | +8.5 mV | 0.0 ppm/C | 0.71 mV |
+  | XM4 Vth +1 mV | +5.3 mV | +2.8 ppm/C | 1.75 mV |
+  | XM4C Vth +1 mV | +0.3 mV | -0.1 ppm/C | 2.5 mV |
+  | XM1 W +1 % | -5.4 mV | -18.9 ppm/C | 0.063 % (current factor) |
+  | XM1 L +1 % | +6.5 mV | +17.3 ppm/C | 0.15 % |
+  | XM4 W +1 % | +5.5 mV | +19.0 ppm/C | 0.125 % (current factor) |
+  | Q1 area +10 % (Nx = 1.1) | -20.2 mV | -67.1 ppm/C | 10 % |
+  | R_P1 +0.25 % (one unit +1 %) | -0.9 mV | -3.1 ppm/C | |
+
+  A statistical check agrees (ss_cold, the 5 fixed seeds, mismatch switched off with mm_ok=0 in a
+  copy): with the npns matched and the op-amp mismatched, 47-77 ppm/C, all 15 cores met; with the
+  op-amp matched and the npns mismatched, 10-114 ppm/C. Switching mm_ok may shift the random
+  sequence, so the two are compared as spreads, not sample by sample. Fix: none yet. A larger
+  op-amp can remove at most its 9 ppm/C, so tobrel_opamp and its layout were left as they are. The
+  spread falls only with the number of npn instances: n Q1 units against 8n Q2 units give about
+  71/sqrt(n) ppm/C (signoff/pending, vref_drift_mismatch, attempt 2).
+- **The extraction's npns keep their self-heating node.** Magic writes each npn13G2 with its Nx
+  only, so the kit's default selft=1 came back on every Kuijk unit of the extraction. Fix:
+  tools/extracted_npn.py copies the extraction with selft=0 on each npn13G2, as in the schematic
+  (`make pex`, build/pex/tobrel_kuijk.spice), which the `extracted` key of tobrel_kuijk is to
+  name. With its layout keys and that key in a scratch copy of the configuration, signoff
+  simulated the project's netlist ("extracted by the project").
+- **SPARSE is slow on the extracted leaves.** Symptom: the wakeup bench at tt, -40 C had not
+  finished after 18 minutes with selft=0 (48-90 s on the schematic). Cause: not convergence. A
+  30 us window of that run took 1911 timepoints and about 5000 iterations on both netlists, but
+  280 s with the extracted Kuijk network against 25 s on the schematic; without the extraction's
+  552 capacitors it took 26 s, and with KLU 11.5 s. The coupling capacitors make SPARSE's
+  factorisation fill in. The drift bench on SPARSE also took 382 s a run against about 15 s.
+- **KLU alone fails two operating points on the extraction.** Symptom: "singular matrix" at the
+  nodes between the op-amp's RX segments, then every operating-point method fails at -40 C (drift
+  at tt, and wakeup at ff_hot, -40 C, 2.7 V, extracted, KLU). Cause: the drawn RX is a chain of
+  rppd segments whose inner nodes reach the circuit only through the resistor model, as in entry
+  10 of the op-amp. Fix found: `.option klu rshunt=1e12`. Scratch copies on the extraction: drift
+  44.4 / 62.9 / 34.3 ppm/C in 16 / 20 / 25 s (SPARSE: 44.1 / 64.1 / 34.6 ppm/C), and the failed
+  wakeup run 1.34 us in 69 s.
+- **Extracted rows, first full pass.** With the extraction (selft=0), KLU in opamp, loop, supply,
+  wakeup and powerdown and SPARSE in drift: vref_drift 44.1 / 64.1 / 34.6 ppm/C, loop_phase_margin
+  84.3 / 85.0 / 84.1 deg, opamp_dc_gain 73.7 / 70.9 / 70.5 dB, supply_sensitivity 0.0135 /
+  0.0039 / 0.0484 C/V, startup 1.0604 / 1.0597 / 1.0585 V and wakeup_time within 1.0-1.7 us in 11
+  of 12 runs (the twelfth is the failed operating point above); powerdown 0.069 nA at tt. These
+  benches took 3 min 15 s at tt on two threads and 23 min 47 s for ss_cold and ff_hot on one, most
+  of it drift on SPARSE. The conversion at tt on the extraction was still running after 27 minutes
+  (22.5 minutes on the schematic). The mismatch rows, the modulator, sample and race benches and
+  the conversion at the other corners have not been run on the extraction, so the layout keys
+  stay out of signoff/tobrel.toml (signoff/pending, extracted_rows).
+- **The planted start-up fault reaches the extraction but does not fail its row.** The fault now
+  patches the schematic and the layout script alike, so LVS still matches and the extraction
+  carries the injector on node B. Startup with the fault gives 1.0604 / 1.0597 / 1.0585 V at tt /
+  ss_cold / ff_hot (extracted, `signoff run --only faults`): on the ramp the op-amp lifts V_REF by
+  itself at every corner, so the startup row cannot see this slip (signoff/pending,
+  startup_injector_on_vb).
