@@ -475,10 +475,15 @@ copy carries the change and the other two stay nominal.
   0.0039 / 0.0484 C/V, startup 1.0604 / 1.0597 / 1.0585 V and wakeup_time within 1.0-1.7 us in 11
   of 12 runs (the twelfth is the failed operating point above); powerdown 0.069 nA at tt. These
   benches took 3 min 15 s at tt on two threads and 23 min 47 s for ss_cold and ff_hot on one, most
-  of it drift on SPARSE. The conversion at tt on the extraction was still running after 27 minutes
-  (22.5 minutes on the schematic). The mismatch rows, the modulator, sample and race benches and
-  the conversion at the other corners have not been run on the extraction, so the layout keys
-  stay out of signoff/tobrel.toml (signoff/pending, extracted_rows).
+  of it drift on SPARSE. The conversion at tt on the extraction (with its own KLU) had not
+  finished when the bench's 50 minutes ran out (22.5 minutes on the schematic), so the layout keys
+  stay out of signoff/tobrel.toml (signoff/pending, extracted_rows). The modulator, sample and race
+  benches and the other mismatch rows have not been run on the extraction.
+- **The drift row over mismatch on the extraction.** vref_drift_mismatch 53.3-281.8 ppm/C, 9 of
+  15 over 120 ppm/C, worst ss_cold sample 4 (drift with 5 samples at the three corners, extracted,
+  a scratch copy of the configuration with KLU and rshunt=1e12 in the drift deck, 6 min 24 s). The
+  extraction holds other device instances than the schematic (split fingers, RX segments), so each
+  seed gives other draws; the spread agrees with the npn sigma of the first entry.
 - **The planted start-up fault reaches the extraction but does not fail its row.** The fault now
   patches the schematic and the layout script alike, so LVS still matches and the extraction
   carries the injector on node B. Startup with the fault gives 1.0604 / 1.0597 / 1.0585 V at tt /
