@@ -19,7 +19,17 @@ the script exits non-zero and prints no figure, so the run fails rather than pas
                    first phi2 closes and the last one opens; phase_count_error = max_k
                    |phases_k - N| + |code_k - applied ones_k|; supply_current_ua from a_run's
                    first rise to VALID; vo at the end of WAKE and of each settle, the
-                   followers' and the virtual ground's mean offsets (information)
+                   followers' and the virtual ground's mean offsets, each core's code against
+                   its ideal, signed fine error and mean VDDA (information)
+    supply_conversion LOW_DIR HIGH_DIR: two conversion runs at two supplies (arguments, not
+                $SIGNOFF_DIR)
+                -> conversion_c_per_v: worst core's change of mu - V_BE/V_REF between the runs,
+                   in C per volt of mean VDDA (the modulator's part); result_c_per_v: the same
+                   for mu itself (cores and modulator together)
+    ramp_conversion RAMP_DIR LOW_DIR HIGH_DIR: a conversion run under a VDDA ramp and two steady
+                runs at two supplies
+                -> ramp_shift_c: worst core's mu under the ramp against the steady runs' mu,
+                   interpolated at the mean VDDA of its conversion, in C
     drift       drift.txt: temp vref0 vref1 vref2 (wrdata of a .dc temp sweep)
                 -> vref_ppm_per_c: worst core's box drift (max-min)/(mean*(Tmax-Tmin))*1e6
     startup     startup.txt: time vref0 vref1 vref2 (wrdata of a slow VDDA ramp)
@@ -428,7 +438,8 @@ def conversion_core(t, w, window, la):
     return len(rises), applied, u0, un
 
 
-def bench_conversion(d):
+def conversion_run(d):
+    """Read one whole-circuit run: (time, waveforms, scalars, N, d(V_BE/V_REF)/dT, a_run windows)."""
     names = ["n", "temp"] + [f"b{k}_{i}" for k in range(3) for i in range(14)]
     s = read_scalars(os.path.join(d, "conversion.in"), names)
     n = int(round(s["n"]))
@@ -438,24 +449,44 @@ def bench_conversion(d):
             "vbe_f", "vref_f", "vg", "vbe_k", "vref_k"]
     t, *data = read_table(os.path.join(d, "conversion.txt"), 1 + len(cols))
     w = dict(zip(cols, data))
-    lv = w["vdd"][-1] / 2
-    la = w["vdda"][-1] / 2
-    runs = high_windows(t, w["a_run"], lv)
+    runs = high_windows(t, w["a_run"], w["vdd"][-1] / 2)
     if len(runs) != 3:
         raise MeasureError(f"conversion: {len(runs)} conversions, expected 3")
+    return t, w, s, n, slope_t, runs
+
+
+def core_result(t, w, s, n, k, window):
+    """Code, V_BE, V_REF, phases, applied ones, residues and mu of core k's conversion."""
+    code = code_from_bits([s[f"b{k}_{i}"] for i in range(14)])
+    vbe = mean_over(t, w[f"vbe{k}"], *window)
+    vref = mean_over(t, w[f"vref{k}"], *window)
+    if vref <= 0:
+        raise MeasureError(f"conversion: core {k} V_REF is not positive")
+    phases, applied, u0, un = conversion_core(t, w, window, w["vdda"][-1] / 2)
+    mu = (code + (un - u0) * CI_OVER_CS / vref) / n
+    return code, vbe, vref, phases, applied, u0, un, mu
+
+
+def conversion_results(d):
+    """Per core: mu, signed fine error mu - V_BE/V_REF in C and mean VDDA over its conversion."""
+    t, w, s, n, slope_t, runs = conversion_run(d)
+    cores = []
+    for k, window in enumerate(runs):
+        _, vbe, vref, _, _, _, _, mu = core_result(t, w, s, n, k, window)
+        cores.append((mu, (mu - vbe / vref) / abs(slope_t), mean_over(t, w["vdda"], *window)))
+    return cores, abs(slope_t)
+
+
+def bench_conversion(d):
+    t, w, s, n, slope_t, runs = conversion_run(d)
+    lv = w["vdd"][-1] / 2
     valid = [e[0] for e in crossings(t, w["valid"], lv) if e[1] == 1]
     if not valid:
         raise MeasureError("conversion: no VALID")
     out, errs, fines, counts = [], [], [], []
     for k, window in enumerate(runs):
-        code = code_from_bits([s[f"b{k}_{i}"] for i in range(14)])
-        vbe = mean_over(t, w[f"vbe{k}"], *window)
-        vref = mean_over(t, w[f"vref{k}"], *window)
-        if vref <= 0:
-            raise MeasureError(f"conversion: core {k} V_REF is not positive")
-        phases, applied, u0, un = conversion_core(t, w, window, la)
+        code, vbe, vref, phases, applied, u0, un, mu = core_result(t, w, s, n, k, window)
         ratio = vbe / vref
-        mu = (code + (un - u0) * CI_OVER_CS / vref) / n
         errs.append(code_error_lsb(code, n, vbe, vref))
         fines.append(abs(mu - ratio) / abs(slope_t))
         counts.append(abs(phases - n) + abs(code - applied))
@@ -464,10 +495,11 @@ def bench_conversion(d):
                    for a, b in (("vbe_f", "vbe_k"), ("vref_f", "vref_k"), ("vg", "vcm"))]
         out += [(f"follower_be{k}_mv", offsets[0] * 1e3), (f"follower_ref{k}_mv", offsets[1] * 1e3),
                 (f"vg_vcm{k}_mv", offsets[2] * 1e3)]
-        out += [(f"code{k}", code), (f"ratio{k}", ratio), (f"mu{k}", mu), (f"vbe{k}_v", vbe),
-                (f"vref{k}_v", vref), (f"phases{k}", phases), (f"applied{k}", applied),
-                (f"u0_{k}_mv", u0 * 1e3), (f"un_{k}_mv", un * 1e3),
-                (f"vo_settle{k}_v", value_at(t, w["vo"], settle_end))]
+        out += [(f"code{k}", code), (f"code_ideal{k}", n * ratio), (f"ratio{k}", ratio), (f"mu{k}", mu),
+                (f"fine{k}_c", (mu - ratio) / abs(slope_t)), (f"vbe{k}_v", vbe), (f"vref{k}_v", vref),
+                (f"phases{k}", phases), (f"applied{k}", applied), (f"u0_{k}_mv", u0 * 1e3),
+                (f"un_{k}_mv", un * 1e3), (f"vo_settle{k}_v", value_at(t, w["vo"], settle_end)),
+                (f"vdda{k}_v", mean_over(t, w["vdda"], *window))]
     first_sel = [e[0] for e in crossings(t, w["a_sel0"], lv) if e[1] == 1]
     if not first_sel:
         raise MeasureError("conversion: core 0 never selected")
@@ -487,6 +519,42 @@ def bench_conversion(d):
     return head + out
 
 
+def bench_supply_conversion(d_low, d_high):
+    """Change per volt of each core's result mu and of its error mu - V_BE/V_REF, in C."""
+    low, slope_t = conversion_results(d_low)
+    high, _ = conversion_results(d_high)
+    v_low = sum(c[2] for c in low) / len(low)
+    v_high = sum(c[2] for c in high) / len(high)
+    if v_high - v_low < 0.1:
+        raise MeasureError(f"supply_conversion: VDDA {v_low:.3f} and {v_high:.3f} V are not two supplies")
+    errors = [(h[1] - lo[1]) / (v_high - v_low) for lo, h in zip(low, high)]
+    results = [(h[0] - lo[0]) / slope_t / (v_high - v_low) for lo, h in zip(low, high)]
+    k, m = worst([abs(x) for x in errors])
+    j, r = worst([abs(x) for x in results])
+    out = [("conversion_c_per_v", m), ("worst_core", k), ("result_c_per_v", r), ("worst_result_core", j),
+           ("vdda_low_v", v_low), ("vdda_high_v", v_high)]
+    out += [(f"error{i}_low_c", c[1]) for i, c in enumerate(low)]
+    out += [(f"error{i}_high_c", c[1]) for i, c in enumerate(high)]
+    out += [(f"c_per_v{i}", x) for i, x in enumerate(errors)]
+    out += [(f"result_c_per_v{i}", x) for i, x in enumerate(results)]
+    return out
+
+
+def bench_ramp_conversion(d_ramp, d_low, d_high):
+    """Each core's result under a VDDA ramp against steady runs, interpolated at its mean VDDA."""
+    ramp, slope_t = conversion_results(d_ramp)
+    low, _ = conversion_results(d_low)
+    high, _ = conversion_results(d_high)
+    out, shifts = [], []
+    for k, (r, lo, h) in enumerate(zip(ramp, low, high)):
+        if h[2] - lo[2] < 0.1:
+            raise MeasureError(f"ramp_conversion: core {k} has no two steady supplies")
+        x = (r[2] - lo[2]) / (h[2] - lo[2])
+        steady = lo[0] + x * (h[0] - lo[0])
+        shifts.append((r[0] - steady) / slope_t)
+        out += [(f"shift{k}_c", shifts[-1]), (f"error{k}_c", r[1]), (f"vdda{k}_v", r[2])]
+    k, m = worst([abs(x) for x in shifts])
+    return [("ramp_shift_c", m), ("worst_core", k)] + out
 def bench_drift(d):
     temp, *vrefs = read_table(os.path.join(d, "drift.txt"), 4)
     ppm = [box_drift_ppm(temp, v) for v in vrefs]
@@ -596,14 +664,23 @@ def bench_race(d):
 BENCHES = {"startup": bench_startup, "race": bench_race, "sample": bench_sample, "wakeup": bench_wakeup, "conversion": bench_conversion, "drift": bench_drift,
            "loop": bench_loop, "modulator": bench_modulator, "supply": bench_supply}
 
+# commands on finished runs, each named by its folder
+COMPARISONS = {"supply_conversion": (bench_supply_conversion, "LOW_DIR HIGH_DIR"),
+               "ramp_conversion": (bench_ramp_conversion, "RAMP_DIR LOW_DIR HIGH_DIR")}
+
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
+    if len(argv) == 2 and argv[1] in BENCHES:
+        command, folders = BENCHES[argv[1]], [os.environ.get("SIGNOFF_DIR", ".")]
+    elif argv[1:2] and argv[1] in COMPARISONS and len(argv) == 2 + len(COMPARISONS[argv[1]][1].split()):
+        command, folders = COMPARISONS[argv[1]][0], argv[2:]
+    else:
         print(f"usage: measure.py {{{'|'.join(BENCHES)}}}  (reads $SIGNOFF_DIR)", file=sys.stderr)
+        for name, (_, args) in COMPARISONS.items():
+            print(f"       measure.py {name} {args}", file=sys.stderr)
         return 2
-    d = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = BENCHES[argv[1]](d)
+        figures = command(*folders)
     except MeasureError as e:
         print(f"measure.py {argv[1]}: {e}", file=sys.stderr)
         return 1

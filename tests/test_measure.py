@@ -240,14 +240,15 @@ class Benches(unittest.TestCase):
         self.assertIn("not numbers", r.stderr)
 
     def write_conversion(self, codes, applied=None, extra_pulse=None, dmu=(0.0, 0.0, 0.0),
-                         current=100e-6, temp=27.0, conversions=3):
+                         current=100e-6, temp=27.0, conversions=3, vdda=3.3, folder=None):
         # N = 4, V_BE/V_REF = 0.65/1.3 = 0.5 for every core, so N V_BE/V_REF = 2. Core k runs
         # from 10 + 20k us (a_run, falling-edge launch) to 5 us later, phi2 closes 0.5 + j us after
         # its start for 0.5 us (j = 0..3); u = vo - vcm is u0 before the first phi2 and u0 + du
         # after it, du chosen so that mu = 0.5 + dmu[k]. VALID at 66 us; VDDA delivers current.
         n, vbe, vref, u0, vcm = 4, 0.65, 1.3, 0.010, 1.1
         applied = applied or codes
-        with open(os.path.join(self.d, "conversion.in"), "w") as f:
+        folder = folder or self.d
+        with open(os.path.join(folder, "conversion.in"), "w") as f:
             f.write(f"n = {n}\ntemp = {temp}\n")
             for k in range(3):
                 f.write("".join(f"b{k}_{i} = {(codes[k] >> i) & 1}\n" for i in range(14)))
@@ -278,9 +279,9 @@ class Benches(unittest.TestCase):
             sel0 = 1.2 if us >= 5.0 else 0.0
             qdda = -current * x / 10e-9
             rows.append([x, a_run, valid, sel0, run, phi2, bit, vcm + u, vcm,
-                         vbe, vref, vbe, vref, vbe, vref, qdda, 1.2, 3.3,
+                         vbe, vref, vbe, vref, vbe, vref, qdda, 1.2, vdda,
                          vbe + 0.5e-3, vref - 0.2e-3, vcm, vbe, vref])
-        write_table(os.path.join(self.d, "conversion.txt"), ["time"] + [f"v{i}" for i in range(22)], rows)
+        write_table(os.path.join(folder, "conversion.txt"), ["time"] + [f"v{i}" for i in range(22)], rows)
 
     def test_conversion_known_answer_both_orders(self):
         # code errors 0, 1, 0 LSB; fine errors 1.156e-3 and 3.468e-3 in ratio: 1 and 3 C at 27 C
@@ -328,6 +329,87 @@ class Benches(unittest.TestCase):
         self.write_conversion((2, 2, 2), current=-5e-6)
         r = run_cli("conversion", self.d)
         self.assertNotEqual(r.returncode, 0)
+
+    def test_supply_conversion_known_answer(self):
+        # errors 0, 1, 0 C at 2.7 V and 0, -0.8, 0.5 C at 3.6 V: core 1 moves by -2 C/V
+        high = tempfile.mkdtemp()
+        try:
+            self.write_conversion((2, 2, 2), dmu=(0.0, 1.156e-3, 0.0), vdda=2.7)
+            self.write_conversion((2, 2, 2), dmu=(0.0, -0.9248e-3, 0.578e-3), vdda=3.6, folder=high)
+            r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"),
+                                "supply_conversion", self.d, high], capture_output=True, text=True)
+            self.assertEqual(r.returncode, 0, r.stderr)
+            fig = figures(r.stdout)
+            self.assertAlmostEqual(fig["conversion_c_per_v"], 2.0, delta=0.01)
+            self.assertEqual(fig["worst_core"], 1)
+            self.assertAlmostEqual(fig["c_per_v1"], -2.0, delta=0.01)
+            self.assertAlmostEqual(fig["c_per_v2"], 0.556, delta=0.01)
+            self.assertAlmostEqual(fig["vdda_low_v"], 2.7, delta=1e-6)
+            self.assertAlmostEqual(fig["result_c_per_v"], 2.0, delta=0.01)
+            self.assertEqual(fig["worst_result_core"], 1)
+        finally:
+            shutil.rmtree(high)
+
+    def test_supply_conversion_bad_input_fails(self):
+        # the same supply twice, then a folder with no run
+        self.write_conversion((2, 2, 2))
+        r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"),
+                            "supply_conversion", self.d, self.d], capture_output=True, text=True)
+        self.assertNotEqual(r.returncode, 0)
+        self.assertEqual(r.stdout, "")
+        empty = tempfile.mkdtemp()
+        try:
+            r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"),
+                                "supply_conversion", empty, self.d], capture_output=True, text=True)
+            self.assertNotEqual(r.returncode, 0)
+            self.assertIn("missing", r.stderr)
+        finally:
+            shutil.rmtree(empty)
+
+    def run_ramp(self, ramp, low, high):
+        return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"),
+                               "ramp_conversion", ramp, low, high], capture_output=True, text=True)
+
+    def test_ramp_conversion_known_answer_both_orders(self):
+        # steady mu - 0.5 is 0, 1.156e-3, 0 at 2.7 V and 0, -0.9248e-3, 0.578e-3 at 3.6 V; the
+        # ramp run sits at 3.15 V, halfway, so the steady values are 0, 0.1156e-3, 0.289e-3
+        low, high = tempfile.mkdtemp(), tempfile.mkdtemp()
+        try:
+            self.write_conversion((2, 2, 2), dmu=(0.0, 1.156e-3, 0.0), vdda=2.7, folder=low)
+            self.write_conversion((2, 2, 2), dmu=(0.0, -0.9248e-3, 0.578e-3), vdda=3.6, folder=high)
+            for dmu, want in (((2.312e-3, 0.1156e-3, -3.179e-3), (2.0, 0.0, -3.0)),
+                              ((-3.468e-3, 0.1156e-3, 2.601e-3), (-3.0, 0.0, 2.0))):
+                self.write_conversion((2, 2, 2), dmu=dmu, vdda=3.15)
+                r = self.run_ramp(self.d, low, high)
+                self.assertEqual(r.returncode, 0, r.stderr)
+                fig = figures(r.stdout)
+                self.assertAlmostEqual(fig["ramp_shift_c"], 3.0, delta=0.01)
+                self.assertEqual(fig["worst_core"], want.index(-3.0))
+                for k in range(3):
+                    self.assertAlmostEqual(fig[f"shift{k}_c"], want[k], delta=0.01)
+                self.assertAlmostEqual(fig["vdda1_v"], 3.15, delta=1e-6)
+        finally:
+            shutil.rmtree(low)
+            shutil.rmtree(high)
+
+    def test_ramp_conversion_bad_input_fails(self):
+        # both steady runs at one supply, a steady folder with no run, one folder short
+        steady, empty = tempfile.mkdtemp(), tempfile.mkdtemp()
+        try:
+            self.write_conversion((2, 2, 2), vdda=2.7, folder=steady)
+            self.write_conversion((2, 2, 2), vdda=3.15)
+            r = self.run_ramp(self.d, steady, steady)
+            self.assertNotEqual(r.returncode, 0)
+            self.assertEqual(r.stdout, "")
+            r = self.run_ramp(self.d, steady, empty)
+            self.assertNotEqual(r.returncode, 0)
+            self.assertIn("missing", r.stderr)
+            r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"),
+                                "ramp_conversion", self.d, steady], capture_output=True, text=True)
+            self.assertEqual(r.returncode, 2)
+        finally:
+            shutil.rmtree(steady)
+            shutil.rmtree(empty)
 
     def test_drift_cli(self):
         temp = [-40 + 5 * i for i in range(34)]
