@@ -2,6 +2,10 @@
 #   make rtl        compile the controller for ngspice's d_cosim (build/tobrel_ctrl.vvp)
 #   make convert    the main job: whole-circuit conversion at typical (transistors + controller)
 #   make modconv    the modulator alone converting fixed inputs at typical (about 40 minutes)
+#   make supply-conversion  the whole-circuit conversion at VDDA 2.7, 3.3 and 3.6 V, and its change
+#                   per volt between 2.7 and 3.6 V
+#   make ramp-conversion    the whole-circuit conversion while VDDA falls from 3.6 to 2.7 V, against
+#                   the steady runs of make supply-conversion (run that first)
 #   make test       the project's own tests, then the sign-off run of every configuration
 #   make logic      the controller's directed self-checking bench in Icarus
 #   make unit       tests of the project's measurement code (benches/measure.py)
@@ -13,7 +17,7 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl convert modconv test logic unit signoff layout crossings clean
+.PHONY: all rtl convert modconv supply-conversion ramp-conversion test logic unit signoff layout crossings clean
 
 all: rtl
 
@@ -45,6 +49,16 @@ crossings: rtl
 
 modconv:
 	signoff sim benches/long.toml modconv --corner tt
+
+SUPPLY_RUNS := build/supply-conversion/spec/supply_conversion
+supply-conversion: rtl
+	signoff sim benches/long.toml supply_conversion --corner tt --at vdd=2.7,3.3,3.6 -j 2 --out build/supply-conversion
+	python3 benches/measure.py supply_conversion $(SUPPLY_RUNS)/tt_vdd_2.7 $(SUPPLY_RUNS)/tt_vdd_3.6
+
+ramp-conversion: rtl
+	signoff sim benches/long.toml ramp_conversion --corner tt --out build/ramp-conversion
+	python3 benches/measure.py ramp_conversion build/ramp-conversion/spec/ramp_conversion/tt \
+	  $(SUPPLY_RUNS)/tt_vdd_2.7 $(SUPPLY_RUNS)/tt_vdd_3.3 $(SUPPLY_RUNS)/tt_vdd_3.6
 
 logic: build/tobrel_ctrl_tb.vvp
 	$(VVP) -n $< | tee build/logic.log

@@ -13,9 +13,9 @@
 .include spice/tobrel_lvlup.spice
 .include spice/tobrel_lvldn.spice
 
-* supplies: VDDA from 0 V in 5 us with PD high, as a part is powered (the operating point at
-* VDDA = 0 is trivial; with everything in power-down at full VDDA it is not found)
-vdda vdda 0 pwl(0 0 5u {vdd})
+* VDD; each deck brings its own VDDA source, from 0 V with PD high, as a part is powered (the
+* operating point at VDDA = 0 is trivial; with everything in power-down at full VDDA it is not
+* found)
 vdd  vdd  0 {vdd_core}
 
 * 1.2 V pins: CLK 1 MHz with 2 ns edges (rising at 0.5 us + k us), RST_N pulsed, PD released

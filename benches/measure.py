@@ -26,10 +26,10 @@ the script exits non-zero and prints no figure, so the run fails rather than pas
                 -> conversion_c_per_v: worst core's change of mu - V_BE/V_REF between the runs,
                    in C per volt of mean VDDA (the modulator's part); result_c_per_v: the same
                    for mu itself (cores and modulator together)
-    ramp_conversion RAMP_DIR LOW_DIR HIGH_DIR: a conversion run under a VDDA ramp and two steady
-                runs at two supplies
+    ramp_conversion RAMP_DIR STEADY_DIR STEADY_DIR...: a conversion run under a VDDA ramp and
+                steady runs at two or more supplies
                 -> ramp_shift_c: worst core's mu under the ramp against the steady runs' mu,
-                   interpolated at the mean VDDA of its conversion, in C
+                   interpolated piecewise linearly at the mean VDDA of its conversion, in C
     drift       drift.txt: temp vref0 vref1 vref2 (wrdata of a .dc temp sweep)
                 -> vref_ppm_per_c: worst core's box drift (max-min)/(mean*(Tmax-Tmin))*1e6
     startup     startup.txt: time vref0 vref1 vref2 (wrdata of a slow VDDA ramp)
@@ -540,21 +540,25 @@ def bench_supply_conversion(d_low, d_high):
     return out
 
 
-def bench_ramp_conversion(d_ramp, d_low, d_high):
+def bench_ramp_conversion(d_ramp, *d_steady):
     """Each core's result under a VDDA ramp against steady runs, interpolated at its mean VDDA."""
     ramp, slope_t = conversion_results(d_ramp)
-    low, _ = conversion_results(d_low)
-    high, _ = conversion_results(d_high)
+    steady = sorted((conversion_results(d)[0] for d in d_steady), key=lambda run: run[0][2])
     out, shifts = [], []
-    for k, (r, lo, h) in enumerate(zip(ramp, low, high)):
-        if h[2] - lo[2] < 0.1:
-            raise MeasureError(f"ramp_conversion: core {k} has no two steady supplies")
-        x = (r[2] - lo[2]) / (h[2] - lo[2])
-        steady = lo[0] + x * (h[0] - lo[0])
-        shifts.append((r[0] - steady) / slope_t)
+    for k, r in enumerate(ramp):
+        points = [(run[k][2], run[k][0]) for run in steady]
+        if len(points) < 2 or any(b[0] - a[0] < 0.1 for a, b in zip(points, points[1:])):
+            raise MeasureError(f"ramp_conversion: core {k} needs steady runs at two or more supplies")
+        if not points[0][0] <= r[2] <= points[-1][0]:
+            raise MeasureError(f"ramp_conversion: core {k} at {r[2]:.3f} V is outside the steady runs")
+        (v0, mu0), (v1, mu1) = next((a, b) for a, b in zip(points, points[1:]) if r[2] <= b[0])
+        mu_steady = mu0 + (r[2] - v0) / (v1 - v0) * (mu1 - mu0)
+        shifts.append((r[0] - mu_steady) / slope_t)
         out += [(f"shift{k}_c", shifts[-1]), (f"error{k}_c", r[1]), (f"vdda{k}_v", r[2])]
     k, m = worst([abs(x) for x in shifts])
     return [("ramp_shift_c", m), ("worst_core", k)] + out
+
+
 def bench_drift(d):
     temp, *vrefs = read_table(os.path.join(d, "drift.txt"), 4)
     ppm = [box_drift_ppm(temp, v) for v in vrefs]
@@ -666,13 +670,14 @@ BENCHES = {"startup": bench_startup, "race": bench_race, "sample": bench_sample,
 
 # commands on finished runs, each named by its folder
 COMPARISONS = {"supply_conversion": (bench_supply_conversion, "LOW_DIR HIGH_DIR"),
-               "ramp_conversion": (bench_ramp_conversion, "RAMP_DIR LOW_DIR HIGH_DIR")}
+               "ramp_conversion": (bench_ramp_conversion, "RAMP_DIR STEADY_DIR STEADY_DIR...")}
 
 
 def main(argv):
     if len(argv) == 2 and argv[1] in BENCHES:
         command, folders = BENCHES[argv[1]], [os.environ.get("SIGNOFF_DIR", ".")]
-    elif argv[1:2] and argv[1] in COMPARISONS and len(argv) == 2 + len(COMPARISONS[argv[1]][1].split()):
+    elif argv[1:2] and argv[1] in COMPARISONS and len(argv) >= 2 + len(COMPARISONS[argv[1]][1].split()) \
+            and (len(argv) == 2 + len(COMPARISONS[argv[1]][1].split()) or COMPARISONS[argv[1]][1].endswith("...")):
         command, folders = COMPARISONS[argv[1]][0], argv[2:]
     else:
         print(f"usage: measure.py {{{'|'.join(BENCHES)}}}  (reads $SIGNOFF_DIR)", file=sys.stderr)

@@ -388,12 +388,28 @@ class Benches(unittest.TestCase):
                 for k in range(3):
                     self.assertAlmostEqual(fig[f"shift{k}_c"], want[k], delta=0.01)
                 self.assertAlmostEqual(fig["vdda1_v"], 3.15, delta=1e-6)
+            # a third steady run at 3.3 V, given first: at 3.15 V the steady values now come from
+            # 2.7 and 3.3 V, 0.3757e-3 for core 1 and 0.75 x 0.578e-3 = 0.4335e-3 for core 2
+            mid = tempfile.mkdtemp()
+            try:
+                self.write_conversion((2, 2, 2), dmu=(0.0, 0.1156e-3, 0.578e-3), vdda=3.3, folder=mid)
+                self.write_conversion((2, 2, 2), dmu=(0.0, 0.1156e-3, 0.4335e-3 + 1.156e-3), vdda=3.15)
+                r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"),
+                                    "ramp_conversion", self.d, mid, high, low], capture_output=True, text=True)
+                self.assertEqual(r.returncode, 0, r.stderr)
+                fig = figures(r.stdout)
+                self.assertAlmostEqual(fig["shift2_c"], 1.0, delta=0.01)
+                self.assertAlmostEqual(fig["shift1_c"], -0.225, delta=0.01)
+                self.assertEqual(fig["worst_core"], 2)
+            finally:
+                shutil.rmtree(mid)
         finally:
             shutil.rmtree(low)
             shutil.rmtree(high)
 
     def test_ramp_conversion_bad_input_fails(self):
-        # both steady runs at one supply, a steady folder with no run, one folder short
+        # both steady runs at one supply, a steady folder with no run, a ramp outside the steady
+        # runs, one folder short
         steady, empty = tempfile.mkdtemp(), tempfile.mkdtemp()
         try:
             self.write_conversion((2, 2, 2), vdda=2.7, folder=steady)
@@ -404,6 +420,11 @@ class Benches(unittest.TestCase):
             r = self.run_ramp(self.d, steady, empty)
             self.assertNotEqual(r.returncode, 0)
             self.assertIn("missing", r.stderr)
+            self.write_conversion((2, 2, 2), vdda=3.15, folder=empty)
+            self.write_conversion((2, 2, 2), vdda=3.6)
+            r = self.run_ramp(self.d, steady, empty)
+            self.assertNotEqual(r.returncode, 0)
+            self.assertIn("outside", r.stderr)
             r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"),
                                 "ramp_conversion", self.d, steady], capture_output=True, text=True)
             self.assertEqual(r.returncode, 2)
