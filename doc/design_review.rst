@@ -69,13 +69,15 @@ risk), minor (a figure is shown less well than it should be).
      - serious
      - minimum right-plate switches with half-size dummies
      - ``make supply-conversion`` (outside CI), result in the design notes
-     - circuit part done; ``make supply-conversion`` not built yet (pending)
+     - measured at tt: the modulator's error moves 0.195 C/V from 2.7 to 3.6 V (0.10 C/V below
+       3.3 V, 0.38 C/V above), every code 21 of 32 (supply-conversion and conversion at 3.3 V)
    * - R8
      - the controller converted an analog side that was off or ramping
      - serious
      - bias_ok through a down-shifter; WAKE ends 64 cycles after bias_ok; bias_ok low aborts
      - own test ``make logic``; ``make ramp-conversion`` (outside CI)
-     - fixed in logic (``make logic``); ``make ramp-conversion`` not built yet (pending)
+     - fixed; at tt each core's result under a 3.6 to 2.7 V ramp (6.9 mV/us) lies within 0.064 C
+       of the steady result at its mean VDDA, no phase or bit lost (ramp-conversion)
    * - R9
      - with VDD off and VDDA on, power-down could not be asserted
      - serious
@@ -142,7 +144,7 @@ risk), minor (a figure is shown less well than it should be).
        a 32-cycle self-test mode, reltol 1e-3 for the long decks once C2 and C6 were mended
      - rows conversion_typical and conversion_corners in CI; the bench's wall times in the design
        notes
-     - in part: conversion in CI at every corner, 22.5-22.7 min a corner at reltol 1e-4, over the 20 min planned; reltol 1e-3 not adopted (pending)
+     - in part: conversion in CI at every corner, 22.5-22.7 min a corner at reltol 1e-4, over the 20 min planned; reltol 1e-3 (KLU, gear) stops in the bias block at 97 us, in core 0's second cycle (pending)
    * - C4
      - the integrator ran open loop before each round
      - moderate
@@ -169,7 +171,8 @@ risk), minor (a figure is shown less well than it should be).
      - moderate
      - none in the circuit; measured
      - ``make supply-conversion`` (outside CI), result in the design notes
-     - not measured yet (pending: ``make supply-conversion``)
+     - measured at tt: the result moves 0.257 C/V from 2.7 to 3.6 V, 0.062 C/V of it from the
+       cores' V_BE/V_REF (0.011 C/V in the supply bench, not explained yet) (supply-conversion)
    * - C8
      - the mux could make before it breaks, about 1 pC into the next core from a failed one
      - moderate

@@ -78,6 +78,14 @@ The drawn core: tobrel_opamp 90.9 x 114.7 um and tobrel_kuijk 148.7 x 75.4 um, 2
 (doc/tobrel_opamp.png, doc/tobrel_kuijk.png); DRC clean in the kit's two KLayout decks, LVS
 matched, and its planted layout fault caught by LVS (`signoff run signoff/tobrel_core.toml`).
 
+Long runs outside CI (benches/long.toml, tt, schematic, 2026-12-23):
+
+| run | figure | tt |
+|---|---|---|
+| supply-conversion, 2.7 and 3.6 V | change of the modulator's error (result against V_BE/V_REF) | 0.195 C/V |
+| supply-conversion, 2.7 and 3.6 V | change of the result | 0.257 C/V |
+| ramp-conversion, 3.6 to 2.7 V at 6.9 mV/us | worst core's result against the steady runs | 0.064 C |
+
 Not met or not built (all in signoff/pending, with the reason): the model's rows (error_after_trim,
 error_after_trim_mismatch, error_with_failed_core, model_agreement), the logic rows (logic_bench,
 logic_reset), the flow rows, the own rows vref_drift_mismatch and supply_sensitivity_mismatch, and
@@ -117,7 +125,7 @@ the layouts, then `signoff run` on every configuration in signoff/:
 | rtl/ | tobrel_ctrl.sv, the controller |
 | tb/ | tobrel_ctrl_tb.sv, the controller's directed self-checking bench (behavioural stand-in of the VDDA side) |
 | layout/ | tobrel_opamp.py and tobrel_kuijk.py: KLayout scripts that place the kit's PCells and draw the wires (`make layout`, GDS under build/) |
-| benches/ | plain ngspice decks, one per row; measure.py, the figures that ngspice's meas does not give; crossings.toml (`make crossings`); long.toml (`make modconv`) |
+| benches/ | plain ngspice decks, one per row; measure.py, the figures that ngspice's meas does not give; crossings.toml (`make crossings`); long.toml (`make modconv`, `make supply-conversion`, `make ramp-conversion`) |
 | signoff/ | tobrel.toml (cells, benches, faults, own rows), tobrel_core.toml (the drawn core), copies of the locked limits, pending |
 | tests/ | test_measure.py; cases/ (inputs written here), faults/ (planted faults) |
 | tools/ | gen_kuijk.py, the generator of spice/tobrel_kuijk.spice |

@@ -414,3 +414,32 @@ signoff/tobrel_core.toml` (DRC, LVS, extraction and core_vref_drift, extracted).
 - **Results.** core_vref_drift 45.8 / 64.4 / 34.4 ppm/C extracted (46.7 / 65.7 / 34.8 on the
   schematic); the planted fault opamp_pair_drain_swap is caught by LVS. Areas: tobrel_opamp
   90.9 x 114.7 um (10,426 um2), tobrel_kuijk 148.7 x 75.4 um (11,213 um2), 21,639 um2 a core.
+
+## Conversion at other supplies, under a ramp, and at reltol 1e-3
+Runs named here are `signoff sim` on 2026-12-23 at tt, schematic, one thread each with at most
+two side by side on a shared machine, so their wall times run above those of a run alone:
+supply-conversion and ramp-conversion (benches/long.toml), conversion (signoff/tobrel.toml),
+and reltol3, a scratch copy of that configuration with reltol 1e-3 (not committed).
+
+- **Converted result against VDDA (R7, C7).** supply-conversion at 2.7 and 3.6 V (31 min 30 s
+  and 32 min 2 s) and conversion at 3.3 V (27 min 13 s): every core counts 21 ones of 32 at each
+  supply, and the error of the residue-corrected result against the same run's V_BE/V_REF is
+  +0.081 / +0.142 / +0.257 C at 2.7 / 3.3 / 3.6 V, the same on the three cores within 0.003 C. From
+  2.7 to 3.6 V that is 0.195 C/V for the modulator (conversion_c_per_v), a tenth of the 2 C/V
+  estimated for the right-plate switches, but it is not linear: 0.10 C/V below 3.3 V and
+  0.38 C/V above. The result itself moves 0.257 C/V (result_c_per_v), because the cores'
+  V_BE/V_REF over the conversion adds 0.062 C/V here against 0.011 C/V in the supply bench
+  (the cores and the bias alone, tt). That difference is not explained yet.
+- **Conversion under a VDDA ramp (R8).** ramp-conversion (26 min 41 s): VDDA steady at 3.6 V
+  through the wake-up, then falling to 2.7 V at 6.9 mV/us over the three conversions, so the
+  cores convert at a mean 3.48, 3.15 and 2.82 V. Every core counts 21 ones, no phase or bit is
+  lost, and each result lies 0.061 to 0.064 C below the steady result interpolated at its mean
+  VDDA between the 2.7, 3.3 and 3.6 V runs (ramp_shift_c 0.064 C, core 2).
+- **reltol 1e-3 stops in the bias block (C3).** Symptom: reltol3 (KLU from the deck, gear)
+  stopped after 1 min 43 s with "timestep too small" in x1.xbias.xq1 at 97.03 us, as phi2 opened
+  in core 0's second conversion cycle, after singular-matrix warnings at the core op-amp's Rz
+  node (x1.xcore0.xamp.xrx). The run before the bias block's start-up was changed had stopped at
+  99 us, so that change did not remove the stall. No bits beyond the first
+  cycle exist at reltol 1e-3, so the 30-cycle comparison with reltol 1e-4 could not be made; the
+  reltol 1e-4 run of the same deck gave the committed tt figures exactly (fine_error_c 0.142 C,
+  code_error_lsb 0.216 LSB).
