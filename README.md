@@ -85,6 +85,7 @@ Long runs outside CI (benches/long.toml, tt, schematic, 2026-12-23):
 | supply-conversion, 2.7 and 3.6 V | change of the modulator's error (result against V_BE/V_REF) | 0.195 C/V |
 | supply-conversion, 2.7 and 3.6 V | change of the result | 0.257 C/V |
 | ramp-conversion, 3.6 to 2.7 V at 6.9 mV/us | worst core's result against the steady runs | 0.064 C |
+| modconv, the modulator alone, N = 256 | code against N V_BE/V_REF | 0.27 LSB |
 
 Not met or not built (all in signoff/pending, with the reason): the model's rows (error_after_trim,
 error_after_trim_mismatch, error_with_failed_core, model_agreement), the logic rows (logic_bench,

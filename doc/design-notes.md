@@ -415,11 +415,23 @@ signoff/tobrel_core.toml` (DRC, LVS, extraction and core_vref_drift, extracted).
   schematic); the planted fault opamp_pair_drain_swap is caught by LVS. Areas: tobrel_opamp
   90.9 x 114.7 um (10,426 um2), tobrel_kuijk 148.7 x 75.4 um (11,213 um2), 21,639 um2 a core.
 
-## Conversion at other supplies, under a ramp, and at reltol 1e-3
+## Long runs: the modulator alone, other supplies, a ramp, looser tolerances
 Runs named here are `signoff sim` on 2026-12-23 at tt, schematic, one thread each with at most
 two side by side on a shared machine, so their wall times run above those of a run alone:
-supply-conversion and ramp-conversion (benches/long.toml), conversion (signoff/tobrel.toml),
-and reltol3, a scratch copy of that configuration with reltol 1e-3 (not committed).
+modconv, supply-conversion and ramp-conversion (benches/long.toml), conversion
+(signoff/tobrel.toml), and reltol3 and reltol5e4, scratch copies of that configuration with
+reltol 1e-3 and 5e-4 (not committed).
+
+- **modconv drove the modulator as the first cut's controller did.** Symptom: the deck probed
+  the clock generator's retiming latches, which are gone, and changed run, rst and sel 5 ns
+  after a rising CLK edge. Fix: the controls leave at F + 1 ns as the falling-edge registers
+  launch them, the analog clock is gated to the N cycles and run stays high one cycle past the
+  last pulse; the probes are the modulator's own phase nodes. modconv (39 min 25 s, real
+  tobrel_bias and vcm driver, N = 256): code 132 against 132.27 (0.27 LSB), residue-corrected
+  0.046 LSB, 256 phi2 phases, phase order kept, non-overlap 27.6 ns, bottom-plate lead 6.4 ns,
+  strobe 0.7 ns after phi2 opens and 26.9 ns before phi1e closes, 68.0 uA from VDDA without the
+  cores. It is the deck's first run through with the real bias block; the first cut's ran only
+  with a stand-in.
 
 - **Converted result against VDDA (R7, C7).** supply-conversion at 2.7 and 3.6 V (31 min 30 s
   and 32 min 2 s) and conversion at 3.3 V (27 min 13 s): every core counts 21 ones of 32 at each
@@ -437,9 +449,10 @@ and reltol3, a scratch copy of that configuration with reltol 1e-3 (not committe
   VDDA between the 2.7, 3.3 and 3.6 V runs (ramp_shift_c 0.064 C, core 2).
 - **reltol 1e-3 stops in the bias block (C3).** Symptom: reltol3 (KLU from the deck, gear)
   stopped after 1 min 43 s with "timestep too small" in x1.xbias.xq1 at 97.03 us, as phi2 opened
-  in core 0's second conversion cycle, after singular-matrix warnings at the core op-amp's Rz
-  node (x1.xcore0.xamp.xrx). The run before the bias block's start-up was changed had stopped at
-  99 us, so that change did not remove the stall. No bits beyond the first
-  cycle exist at reltol 1e-3, so the 30-cycle comparison with reltol 1e-4 could not be made; the
-  reltol 1e-4 run of the same deck gave the committed tt figures exactly (fine_error_c 0.142 C,
-  code_error_lsb 0.216 LSB).
+  in core 0's second conversion cycle, after singular-matrix warnings inside the core op-amp's
+  mirror-bias resistor (x1.xcore0.xamp.xrx). The run before the bias block's start-up was
+  changed had stopped at 99 us, so that change did not remove the stall. A copy of the deck with
+  a 2 ns maximum step as well stopped at the same instant after 7 min 10 s. No bits beyond the
+  first cycle exist at reltol 1e-3, so the 30-cycle comparison with reltol 1e-4 could not be
+  made; the reltol 1e-4 run of the same deck gave the committed tt figures exactly
+  (fine_error_c 0.142 C, code_error_lsb 0.216 LSB).
