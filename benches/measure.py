@@ -668,22 +668,28 @@ def bench_race(d):
 BENCHES = {"startup": bench_startup, "race": bench_race, "sample": bench_sample, "wakeup": bench_wakeup, "conversion": bench_conversion, "drift": bench_drift,
            "loop": bench_loop, "modulator": bench_modulator, "supply": bench_supply}
 
-# commands on finished runs, each named by its folder
-COMPARISONS = {"supply_conversion": (bench_supply_conversion, "LOW_DIR HIGH_DIR"),
-               "ramp_conversion": (bench_ramp_conversion, "RAMP_DIR STEADY_DIR STEADY_DIR...")}
+# commands on finished runs, each named by its folder: usage, least and most folders
+COMPARISONS = {"supply_conversion": (bench_supply_conversion, "LOW_DIR HIGH_DIR", 2, 2),
+               "ramp_conversion": (bench_ramp_conversion, "RAMP_DIR STEADY_DIR STEADY_DIR...", 3, None)}
+
+
+def usage():
+    print(f"usage: measure.py {{{'|'.join(BENCHES)}}}  (reads $SIGNOFF_DIR)", file=sys.stderr)
+    for name, (_, args, _, _) in COMPARISONS.items():
+        print(f"       measure.py {name} {args}", file=sys.stderr)
+    return 2
 
 
 def main(argv):
     if len(argv) == 2 and argv[1] in BENCHES:
         command, folders = BENCHES[argv[1]], [os.environ.get("SIGNOFF_DIR", ".")]
-    elif argv[1:2] and argv[1] in COMPARISONS and len(argv) >= 2 + len(COMPARISONS[argv[1]][1].split()) \
-            and (len(argv) == 2 + len(COMPARISONS[argv[1]][1].split()) or COMPARISONS[argv[1]][1].endswith("...")):
-        command, folders = COMPARISONS[argv[1]][0], argv[2:]
+    elif len(argv) > 2 and argv[1] in COMPARISONS:
+        command, _, fewest, most = COMPARISONS[argv[1]]
+        folders = argv[2:]
+        if len(folders) < fewest or (most is not None and len(folders) > most):
+            return usage()
     else:
-        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}  (reads $SIGNOFF_DIR)", file=sys.stderr)
-        for name, (_, args) in COMPARISONS.items():
-            print(f"       measure.py {name} {args}", file=sys.stderr)
-        return 2
+        return usage()
     try:
         figures = command(*folders)
     except MeasureError as e:

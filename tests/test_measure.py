@@ -351,12 +351,15 @@ class Benches(unittest.TestCase):
             shutil.rmtree(high)
 
     def test_supply_conversion_bad_input_fails(self):
-        # the same supply twice, then a folder with no run
+        # the same supply twice, three folders, then a folder with no run
         self.write_conversion((2, 2, 2))
         r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"),
                             "supply_conversion", self.d, self.d], capture_output=True, text=True)
         self.assertNotEqual(r.returncode, 0)
         self.assertEqual(r.stdout, "")
+        r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"),
+                            "supply_conversion", self.d, self.d, self.d], capture_output=True, text=True)
+        self.assertEqual(r.returncode, 2)
         empty = tempfile.mkdtemp()
         try:
             r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"),
