@@ -144,7 +144,7 @@ risk), minor (a figure is shown less well than it should be).
        a 32-cycle self-test mode, reltol 1e-3 for the long decks once C2 and C6 were mended
      - rows conversion_typical and conversion_corners in CI; the bench's wall times in the design
        notes
-     - in part: conversion in CI at every corner, 22.5-22.7 min a corner at reltol 1e-4, over the 20 min planned; reltol 1e-3 (KLU, gear) stops in the bias block at 97 us, in core 0's second cycle (pending)
+     - in part: conversion in CI at every corner, 22.5-22.7 min a corner at reltol 1e-4, over the 20 min planned; reltol 1e-3 (KLU, gear) stops in the bias block at 97 us, in core 0's second cycle; reltol 5e-4 gives the same bits at tt, 1.2-1.5 times faster, not adopted (pending)
    * - C4
      - the integrator ran open loop before each round
      - moderate

@@ -456,3 +456,12 @@ reltol 1e-3 and 5e-4 (not committed).
   first cycle exist at reltol 1e-3, so the 30-cycle comparison with reltol 1e-4 could not be
   made; the reltol 1e-4 run of the same deck gave the committed tt figures exactly
   (fine_error_c 0.142 C, code_error_lsb 0.216 LSB).
+- **reltol 5e-4 runs through with the same bits (C3).** reltol5e4 (KLU from the deck, gear)
+  finished in 21 min 57 s beside modconv, against 27 min 13 s for reltol 1e-4 beside
+  ramp-conversion; started together on the two cores, reltol 5e-4 took 25 min 6 s and
+  reltol 1e-4 37 min 0 s. So reltol 5e-4 is 1.2 to 1.5 times faster here, and neither fits
+  20 minutes on this shared machine. Every one of the 96 phases (32 a core) applied the same
+  bit as at reltol 1e-4, so every 30-cycle window agrees, the integrator output before each
+  phi2 opens differs by at most 0.19 mV, and fine_error_c reads 0.150 C against 0.142 C. Each
+  setting gave the same figures when run again. The sign-off options stay at reltol 1e-4
+  (signoff/pending, conversion_speed).
