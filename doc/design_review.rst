@@ -165,7 +165,7 @@ risk), minor (a figure is shown less well than it should be).
      - moderate
      - a bias block whose DC problem is well posed and whose devices sit where the models behave
      - no operating-point fallback note on any bench; project row startup_mismatch
-     - in part (attempt 2): the bias block's forced start-up state is gone and every start-up mismatch run finishes (startup, 5 samples); drift (-40 C point) and loop still use the transient operating point, and 5 of 15 supply mismatch runs stop in xbias.xq1 (supply, 5 samples, 3 at ss_cold and 2 at ff_hot). Both were traced to the Kuijk start-up sense, whose weak node lets the DC stepping pass through the dead state and which releases and re-triggers while the op-amp cannot yet regulate (design notes); not mended (pending)
+     - in part (attempt 3 of 3): the bias block's forced start-up state is gone and every start-up mismatch run finishes (startup, 5 samples); drift (-40 C point) and loop still use the transient operating point, and 5 of 15 supply mismatch runs stop in xbias.xq1 (supply, 5 samples, 3 at ss_cold and 2 at ff_hot). Both were traced to the Kuijk start-up sense, whose weak node lets the DC stepping pass through the dead state and which releases and re-triggers while the op-amp cannot yet regulate (design notes). A latched sense with hysteresis (attempt 3) still needed the fallback in 14 of 24 one-core operating points and stopped the nominal supply run at tt, so it was not kept; not mended (pending)
    * - C7
      - the converted ratio's own supply dependence was not measured
      - moderate

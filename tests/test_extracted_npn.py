@@ -28,7 +28,10 @@ class ExtractedNpnTest(unittest.TestCase):
                     f.write(text)
             result = subprocess.run([sys.executable, TOOL, source, target],
                                     capture_output=True, text=True)
-            out = open(target).read() if os.path.exists(target) else None
+            out = None
+            if os.path.exists(target):
+                with open(target) as f:
+                    out = f.read()
             return result, out
 
     def test_every_npn_gets_selft_once(self):

@@ -133,8 +133,8 @@ the layouts, then `signoff run` on every configuration in signoff/:
 | layout/ | tobrel_opamp.py and tobrel_kuijk.py: KLayout scripts that place the kit's PCells and draw the wires (`make layout`, GDS under build/) |
 | benches/ | plain ngspice decks, one per row; measure.py, the figures that ngspice's meas does not give; crossings.toml (`make crossings`); long.toml (`make modconv`, `make supply-conversion`, `make ramp-conversion`) |
 | signoff/ | tobrel.toml (cells, benches, faults, own rows), tobrel_core.toml (the drawn core), copies of the locked limits, pending |
-| tests/ | test_measure.py; cases/ (inputs written here), faults/ (planted faults) |
-| tools/ | gen_kuijk.py, the generator of spice/tobrel_kuijk.spice |
+| tests/ | test_measure.py, test_extracted_npn.py; cases/ (inputs written here), faults/ (planted faults) |
+| tools/ | gen_kuijk.py, the generator of spice/tobrel_kuijk.spice; extracted_npn.py, the Kuijk extraction with selft=0 on its npns (`make pex`) |
 | doc/ | blocks.md (ports and currents), datasheet.md, design-notes.md, design_review.rst (the review table), layout pictures |
 
 ## Design choices and where they leave the plan
