@@ -15,8 +15,10 @@ Tobrel race: the clock generator behind its real up-shifters, controls launched 
 * KLU: the SPARSE solver finds no operating point for the clock generator (doc/design-notes.md)
 .option klu
 
-* VDDA from 0 V in 1 us, as a part is powered: at full VDDA the level shifters' and the clock
-* generator's latches leave no operating point at ss, -40 C, 3.6 V
+* VDDA from 0 V in 1 us with PD held and the analog stand-ins rising with it, as a part is
+* powered: at full VDDA the level shifters' and the clock generator's latches leave no operating
+* point at ss, -40 C, 3.6 V, and at VDDA = 0 with the stand-ins already up only the transient
+* fallback finds one
 vdda vdda 0 pwl(0 0 1u {vdd})
 vdd vdd 0 {vdd_core}
 
@@ -28,7 +30,7 @@ vrst orst vss pwl(0 {vdd_core} {4000n+skew} {vdd_core} {4001n+skew} 0 {8000n+ske
 vsel0 osel0 vss pwl(0 0 {2000n+skew} 0 {2001n+skew} {vdd_core} {8000n+skew} {vdd_core} {8001n+skew} 0)
 vsel1 osel1 vss pwl(0 0 {8000n+skew} 0 {8001n+skew} {vdd_core} {15000n+skew} {vdd_core} {15001n+skew} 0)
 vsel2 osel2 vss pwl(0 0 {15000n+skew} 0 {15001n+skew} {vdd_core})
-von oon vss {vdd_core}
+von oon vss pwl(0 0 1.2u 0 1.201u {vdd_core})
 rclk oclk a_clk 1k
 rrun orun a_run 1k
 rrst orst a_rst 1k
@@ -64,21 +66,21 @@ cfk vbe_k vss 50f
 crk vref_k vss 50f
 
 * analog levels: followers, vcm driver and integrator output stood in by sources behind 1 kOhm
-vbf vbf0 vss 0.65
+vbf vbf0 vss pwl(0 0 1u 0.65)
 rbf vbf0 vbe_f 1k
-vrf vrf0 vss 1.1
+vrf vrf0 vss pwl(0 0 1u 1.1)
 rrf vrf0 vref_f 1k
-vcm vcm0 vss 1.1
+vcm vcm0 vss pwl(0 0 1u 1.1)
 rcm vcm0 vcm 1k
-vvo vo0 vss 1.12
+vvo vo0 vss pwl(0 0 1u 1.12)
 rvo vo0 vo 1k
 rvg vg vcm 100k
-vc0 vbe0 vss 0.65
-vc1 vbe1 vss 0.66
-vc2 vbe2 vss 0.64
-vr0 vref0 vss 1.06
-vr1 vref1 vss 1.07
-vr2 vref2 vss 1.05
+vc0 vbe0 vss pwl(0 0 1u 0.65)
+vc1 vbe1 vss pwl(0 0 1u 0.66)
+vc2 vbe2 vss pwl(0 0 1u 0.64)
+vr0 vref0 vss pwl(0 0 1u 1.06)
+vr1 vref1 vss pwl(0 0 1u 1.07)
+vr2 vref2 vss pwl(0 0 1u 1.05)
 .ends race_copy
 
 xc0 vdd vdda 0 race_copy skew=0

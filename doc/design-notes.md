@@ -447,7 +447,11 @@ figures are those of the core op-amp, the lowest of the op-amp bench.
   failed and the transient operating point stopped at node xc0.a_clk. Cause: the bench started at
   full VDDA, where the up-shifters' and the clock generator's latches have several solutions, and
   at 3.6 V with VDD at 1.08 V none was found. Fix: VDDA rises from 0 V in 1 us, as a part is
-  powered, and the results are kept from 1.5 us. Runs: race at ss_cold_hv (494.2 ns, 22.5 ns) and
+  powered, and the results are kept from 1.5 us. With only VDDA ramped, the stand-in sources of
+  the analog levels stood at their values on an unpowered VDDA side, and the operating point at
+  tt and ss_cold came from ngspice's transient fallback (signoff's note in the CI run); PD is now
+  held until 1.2 us and the stand-ins rise with VDDA, and every operating point converges
+  directly (race at tt, ss_cold, ff_hot at 2.7 and 3.6 V, the same figures). Runs: race at ss_cold_hv (494.2 ns, 22.5 ns) and
   at tt, ss_cold, ff_hot (494.3 / 493.8 / 494.2 ns, as before). The case is kept as the project
   rows race_margin_hv and clock_nonoverlap_hv (ss_cold at VDDA 3.6 V, the same corner).
 - **The wake-up bench found no power-down operating point at ff_hot_wcs, -40 C, 2.7 V.** Symptom:
