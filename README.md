@@ -68,7 +68,7 @@ held to the schematic in signoff/tobrel.toml until the extraction replaces it th
 | opamp_dc_gain (worst of core, follower, integrator points) | >= 60 dB | 73.4 | 70.4 | 70.4 | schematic, opamp |
 | supply_sensitivity (V_BE/V_REF, 2.7 to 3.6 V) | <= 0.5 C/V | 0.011 | 0.001 | 0.043 | schematic, supply |
 | modulator_phase_margin (worst of five loops) | >= 55 deg | 64.0 | 68.6 | 63.5 | schematic, modulator |
-| wakeup_time (worst of 2.7/3.6 V, -40/125 C) | < 50 us | 0.94-1.65 over the 12 runs | | | schematic, wakeup |
+| wakeup_time (worst of 2.7/3.6 V, -40/125 C) | < 50 us | 0.93-1.65 over the 12 runs | | | schematic, wakeup |
 | startup (lowest V_REF after a 100 us ramp) | >= 0.9 V | 1.060 | 1.060 | 1.059 | schematic, startup |
 | powerdown_current (125 C, 3.6 V, fast) | <= 200 nA | | | 35.9 | schematic, powerdown |
 | powerdown_vdd_off (own row, R9) | <= 200 nA | 0.48 | 0.005 | 36.4 | schematic, powerdown |
@@ -77,7 +77,7 @@ held to the schematic in signoff/tobrel.toml until the extraction replaces it th
 
 Each block's shortest bench was also run at four corner crossings (`make crossings`: ss at -40 C
 and 3.6 V, ff at 125 C and 2.7 V, and ss and ff with the passives and bipolars opposite); every
-row is met there, and the table is in doc/design-notes.md (Corner crossings).
+row is met there on the schematic, and the table is in doc/design-notes.md (Corner crossings).
 
 The drawn core: tobrel_opamp 90.9 x 114.7 um and tobrel_kuijk 148.7 x 75.4 um, 21,639 um² a core
 (doc/tobrel_opamp.png, doc/tobrel_kuijk.png); DRC clean in the kit's two KLayout decks, LVS
