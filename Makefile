@@ -11,7 +11,9 @@
 #   make unit       tests of the project's measurement code and tools
 #   make signoff    signoff run on each configuration in signoff/
 #   make layout     the drawn leaves' GDS (build/layout/) and their pictures (doc/)
-#   make pex        the Kuijk network's extraction with selft=0 on its npns (build/pex/)
+#   make pex        the drawn leaves' extractions that signoff/tobrel.toml simulates (build/pex/):
+#                   fingers merged, capacitors under 0.1 fF left out, the op-amp's RX as one resistor
+#                   and selft=0 on the Kuijk network's npns
 #   make crossings  each block's shortest bench at the corner crossings (benches/crossings.toml)
 
 IVERILOG ?= iverilog
@@ -40,18 +42,24 @@ build/layout/tobrel_opamp.gds: layout/tobrel_opamp.py
 build/layout/tobrel_kuijk.gds: layout/tobrel_kuijk.py layout/tobrel_opamp.py
 	klayout -zz -r $<
 
-pex: build/pex/tobrel_kuijk.spice
+pex: build/pex/tobrel_opamp.spice build/pex/tobrel_kuijk.spice
 
-build/pex/tobrel_kuijk.spice: build/layout/tobrel_kuijk.gds spice/tobrel_kuijk.spice tools/extracted_npn.py
+build/pex/tobrel_opamp.spice: build/layout/tobrel_opamp.gds spice/tobrel_opamp.spice tools/extracted_merge.py
+	@mkdir -p build/pex
+	signoff extract signoff/tobrel_core.toml tobrel_opamp
+	python3 tools/extracted_merge.py --series --cthresh 0.1f build/extracted/tobrel_opamp.spice $@
+
+build/pex/tobrel_kuijk.spice: build/layout/tobrel_kuijk.gds spice/tobrel_kuijk.spice tools/extracted_npn.py tools/extracted_merge.py
 	@mkdir -p build/pex
 	signoff extract signoff/tobrel_core.toml tobrel_kuijk
-	python3 tools/extracted_npn.py build/extracted/tobrel_kuijk.spice $@
+	python3 tools/extracted_npn.py build/extracted/tobrel_kuijk.spice build/pex/tobrel_kuijk_npn.spice
+	python3 tools/extracted_merge.py --cthresh 0.1f build/pex/tobrel_kuijk_npn.spice $@
 
-convert: rtl
+convert: rtl pex
 	signoff sim signoff/tobrel.toml conversion --corner tt
 
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_bcs,ff_hot_wcs
-crossings: rtl
+crossings: rtl pex
 	signoff sim benches/crossings.toml opamp drift loop startup wakeup powerdown modulator race sample \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings
 
@@ -72,7 +80,7 @@ logic: build/tobrel_ctrl_tb.vvp
 	$(VVP) -n $< | tee build/logic.log
 	@grep -q '^failures = 0$$' build/logic.log
 
-signoff: rtl layout
+signoff: rtl layout pex
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; exit $$status
 
 unit:
