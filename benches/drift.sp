@@ -5,15 +5,20 @@ Tobrel drift: V_REF box-method drift of three sensing cores, -40 to 125 C
 * Prints (benches/measure.py drift): vref_ppm_per_c = worst core's (max-min)/(mean*165 C)*1e6
 *   over -40..125 C (step 5 C), vref{0,1,2}_ppm_per_c each; the deck: vref0_v, vref1_v, vref2_v =
 *   each core's V_REF at 27 C.
-* The nodeset below puts the first Newton step of the -40 C operating point near the running
-* state (start-up released, V_REF about 1.06 V, both diode nodes about 0.8 V); without it the
-* bias and core start-up loops end the operating point in NaN (npn thermal nodes) at ff_hot.
+* The sweep runs from 125 C down: there the operating point converges by source stepping and each
+* colder point starts from the one before. Started at -40 C it needed ngspice's transient fallback,
+* whose state held V_REF 0.4 mV low over the whole sweep at ss_cold (design notes). The nodeset below
+* puts the first Newton step near the running state (start-up released, V_REF about 1.06 V, both
+* diode nodes about 0.8 V).
 * A dead core would show as a V_REF far from 1.06 V and a drift figure in the thousands.
 .include spice/tobrel_bias.spice
 .include spice/tobrel_vcm.spice
 .include spice/tobrel_opamp.spice
 .include spice/tobrel_kuijk.spice
 .include spice/tobrel_core.spice
+
+* KLU: SPARSE fills in on the extraction's coupling capacitors and runs ten to twenty times longer.
+.option klu
 
 vdda vdda 0 {vdd}
 rpd pd 0 1k
@@ -38,7 +43,7 @@ cm_vbe2 vbe2 0 5f
 .nodeset v(vref0)=1.06 v(vref1)=1.06 v(vref2)=1.06 v(vbe0)=0.8 v(vbe1)=0.8 v(vbe2)=0.8 v(xc0.vb)=0.8 v(xc1.vb)=0.8 v(xc2.vb)=0.8 v(xc0.xkj.sy)={vdd} v(xc1.xkj.sy)={vdd} v(xc2.xkj.sy)={vdd} v(xc0.xkj.sx)=0 v(xc1.xkj.sx)=0 v(xc2.xkj.sx)=0
 .control
 save v(vref0) v(vref1) v(vref2) v(vbe0) v(vbe1) v(vbe2) v(xc0.vb) v(xc1.vb) v(xc2.vb)
-dc temp -40 125 5
+dc temp 125 -40 -5
 * the sweep must reach both ends: 34 points from -40 to 125 C, else the figure is void
 let npts = length(v(vref0))
 if npts <> 34

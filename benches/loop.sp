@@ -13,6 +13,9 @@ Tobrel loop: phase margin of one sensing core's loop, broken at the op-amp outpu
 .include spice/tobrel_opamp.spice
 .include spice/tobrel_kuijk.spice
 
+* KLU: SPARSE fills in on the extraction's coupling capacitors and runs ten to twenty times longer.
+.option klu
+
 vdda vdda 0 {vdd}
 rpd pd 0 1k
 xbias vdda 0 pd ib0 ib1 ib2 ibf0 ibf1 ibi ibv vcm_ref bias_ok tobrel_bias

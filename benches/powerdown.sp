@@ -19,6 +19,10 @@ Tobrel powerdown: VDDA current of the whole macro in power-down, from a transien
 .include spice/tobrel_lvlup.spice
 .include spice/tobrel_lvldn.spice
 
+* KLU: SPARSE fills in on the extraction's coupling capacitors. No rshunt here: its pA at every
+* node would sit on the pA-scale power-down current.
+.option klu
+
 * ---- circuit 1: the macro in power-down ----
 vdda1 vdda1 0 pwl(0 0 5u {vdd})
 vdd1  vdd1  0 {vdd_core}

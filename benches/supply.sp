@@ -15,6 +15,11 @@ Tobrel supply: supply sensitivity of V_BE/V_REF of three sensing cores, in C per
 .include spice/tobrel_kuijk.spice
 .include spice/tobrel_core.spice
 
+* KLU: SPARSE fills in on the extraction's coupling capacitors and runs ten to twenty times longer.
+* rshunt (1 TOhm at every node, pA at most): without it the power-up at ss_cold stops in the bias
+* block under KLU; it moves the figure by less than 0.001 C/V (design notes).
+.option klu rshunt=1e12
+
 vdda vdda 0 pwl(0 0 100u 2.7 150u 2.7 200u 3.6 270u 3.6)
 rpd pd 0 1k
 xbias vdda 0 pd ib0 ib1 ib2 ibf0 ibf1 ibi ibv vcm_ref bias_ok tobrel_bias

@@ -11,6 +11,9 @@ Tobrel wakeup: bias and three cores, loaded by the mux, released from power-down
 .include spice/tobrel_lvlup.spice
 .include spice/tobrel_mux.spice
 
+* KLU: SPARSE fills in on the extraction's coupling capacitors and runs ten to twenty times longer.
+.option klu
+
 .param t_rel = 20u
 * VDDA from 0 V in 5 us with PD high, as a part is powered: in power-down at full VDDA no
 * operating point is found at ff, -40 C, 2.7 V with wcs bipolars
