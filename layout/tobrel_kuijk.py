@@ -1,23 +1,46 @@
 """Layout of tobrel_kuijk on IHP SG13G2: build/layout/tobrel_kuijk.gds and doc/tobrel_kuijk.png.
 Run from the project's root: klayout -zz -r layout/tobrel_kuijk.py
 The rows, tracks and columns are drawn as in layout/tobrel_opamp.py."""
+import math
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.dont_write_bytecode = True
 import pya  # noqa: E402
-from tobrel_opamp import WIRE, Block, Row, fail, load_kit  # noqa: E402
+from tobrel_opamp import ROOT, WIRE, Block, Row, fail, load_kit  # noqa: E402
 
 
-def resistor_order():
-    """56 slots: R_P1's four units spread symmetrically, R_P2a and R_P2b as ABBA groups between."""
-    pattern = iter("ABBA" * 13)
-    return ["P" if slot in (6, 20, 35, 49) else next(pattern) for slot in range(56)]
+def schematic():
+    """The resistor units (chain, top node, bottom node) and the npn count, read from the netlist."""
+    path = os.path.join(ROOT, "spice/tobrel_kuijk.spice")
+    units, npns = {"A": [], "B": [], "P": []}, {"va": 0, "vq2": 0}
+    with open(path) as netlist:
+        for line in netlist:
+            words = line.split()
+            if len(words) > 4 and words[4] == "rppd":
+                match = re.match(r"xr(a|b|p1_)", words[0])
+                if match is None:
+                    fail(f"{path}: resistor {words[0]} belongs to no chain")
+                units[{"a": "A", "b": "B", "p1_": "P"}[match.group(1)]].append((words[1], words[2]))
+            elif len(words) > 5 and words[5] == "npn13G2":
+                npns[words[1]] += 1
+    tiles = math.isqrt(npns["va"])
+    if tiles * tiles != npns["va"] or npns["vq2"] != 8 * npns["va"] or len(units["A"]) != len(units["B"]):
+        fail(f"{path}: {npns['va']} Q1 and {npns['vq2']} Q2 units, {len(units['A'])} and {len(units['B'])} R_P2 units")
+    return units, tiles
 
 
-def chain(top, bottom, inner, count):
-    return [top] + [f"{inner}{k}" for k in range(1, count)] + [bottom]
+def resistor_order(count):
+    """R_P1's four units spread symmetrically, R_P2a and R_P2b as ABBA groups between."""
+    slots = 4 + 2 * count
+    first, second = round(0.11 * slots), round(0.36 * slots)
+    spread = (first, second, slots - 1 - second, slots - 1 - first)
+    groups = "ABBA" * (count // 2)
+    middle = len(groups) // 2 // 4 * 4
+    pattern = iter(groups[:middle] + "AB" * (count % 2) + groups[middle:])
+    return ["P" if slot in spread else next(pattern) for slot in range(slots)]
 
 
 def npn(row, cell, net, gap=1.0):
@@ -63,28 +86,30 @@ def draw():
     row.tap("vdda")
 
     # R_P1 and both R_P2 interleaved, a dummy at each end
+    units, tiles = schematic()
     row = Row(block, thick=False)
     row.tap("vss")
     row.resistor(1, 12.7, "vss", "vss", gap=0.6)
-    nets = {"A": chain("vref", "va", "na", 26), "B": chain("vref", "vb", "nb", 26), "P": chain("vq2", "vb", "np1", 4)}
-    order = resistor_order()
-    units = {"A": 0, "B": 0, "P": 0}
-    for name in order:
-        k = units[name]
-        units[name] += 1
-        path = nets[name]
-        upper, lower = (path[k + 1], path[k]) if k % 2 == 0 else (path[k], path[k + 1])
+    placed = {"A": 0, "B": 0, "P": 0}
+    for name in resistor_order(len(units["A"])):
+        k = placed[name]
+        placed[name] += 1
+        top, bottom = units[name][k]
+        upper, lower = (bottom, top) if k % 2 == 0 else (top, bottom)
         row.resistor(1, 12.7, upper, lower, gap=0.6)
     row.resistor(1, 12.7, "vss", "vss", gap=0.6)
     row.tap("vss")
 
-    # npn13G2 3x3: Q1 in the centre, the eight Q2 units around it
-    for nets in (("vq2", "vq2", "vq2"), ("vq2", "va", "vq2"), ("vq2", "vq2", "vq2")):
+    # npn13G2 array: tiles of 3x3, Q1 in the centre of each, a substrate tap between tiles
+    side = 3 * tiles
+    for index in range(side):
         row = Row(block, thick=False)
         row.tap("vss")
-        for net in nets:
-            npn(row, transistor, net)
-        row.tap("vss")
+        for column in range(side):
+            centre = index % 3 == 1 and column % 3 == 1
+            npn(row, transistor, "va" if centre else "vq2")
+            if column % 3 == 2:
+                row.tap("vss")
 
     block.stack()
     block.write()
