@@ -57,7 +57,10 @@ risk), minor (a figure is shown less well than it should be).
      - V_REF centred at +40 to +60 ppm/C; one 8192-cycle trim conversion at each trim point (D3);
        the rational readout with a fixed curvature correction (D5)
      - row vref_drift; the error bench (not built yet)
-     - circuit part done: vref_drift 64.8 ppm/C worst (drift); the error bench is not built yet
+     - circuit part changed: nine Q1 units and R_P2/R_P1 = 7.375 put the slope near zero at tt for
+       the mismatch row, vref_drift 16.3 / 28.5 / 20.6 ppm/C (drift), below the +40 to +60 ppm/C
+       centring of the fix; vref_drift_mismatch 14 of 15 met, worst 152.4 ppm/C (drift, 5 samples,
+       pending); whether the curvature after trim holds is for the error bench, not built yet
    * - R6
      - a plain Miller op-amp's offset moves 160-500 uV per volt of VDDA (0.5-1.6 C/V)
      - serious

@@ -2,7 +2,7 @@
 
 Tobrel is a die-temperature sensor hard macro for a microcontroller on IHP SG13G2. It reads -40 to
 125 C on a 2.7 to 3.6 V analog supply, for ±2 C after a two-point trim. Three identical bipolar
-sensing cores (1:8 npn13G2 pairs in Kuijk loops) each give V_BE and V_REF; one first-order
+sensing cores (9:72 npn13G2 units in Kuijk loops) each give V_BE and V_REF; one first-order
 incremental switched-capacitor delta-sigma modulator converts each core's V_BE/V_REF in turn; the
 firmware trims each core at 27 and 125 C and takes the median of the three readings, so one stuck
 or drifting core is outvoted (triple modular redundancy). A power-down pin and a defined wake-up
@@ -52,6 +52,11 @@ this machine on 2026-12-23, one thread a run, at the corners of signoff/tobrel.l
 "extracted" is the drawn layout's extraction. The rows marked extracted in the specification are
 held to the schematic in signoff/tobrel.toml until the extraction replaces it there.
 
+The sensing core's Kuijk network was redrawn on 2026-12-24 with nine Q1 units against 72 Q2 units
+(9x9 array). The rows vref_drift, core_vref_drift, loop_phase_margin, supply_sensitivity,
+wakeup_time, startup and vref_drift_mismatch were run again then; every other figure below is from
+the 3x3 array of 2026-12-23 and has not been run again.
+
 | row | limit | tt | ss_cold | ff_hot | netlist, run |
 |---|---|---|---|---|---|
 | conversion_typical, conversion_corners (worst core, N = 32) | <= 2 LSB | 0.22 | 0.70 | 0.48 | schematic, conversion |
@@ -62,24 +67,24 @@ held to the schematic in signoff/tobrel.toml until the extraction replaces it th
 | clock_nonoverlap (own row) | >= 10 ns | 27.6 | 32.7 | 29.1 | schematic, race |
 | race_margin_hv, clock_nonoverlap_hv (own rows, ss_cold at VDDA 3.6 V) | >= 100 ns, >= 10 ns | | 494.2, 22.5 | | schematic, race |
 | sample_error (own row, what C_S holds at each phase end) | <= 100 uV | 13.7 | 6.9 | 19.2 | schematic, sample |
-| vref_drift (worst core, box method) | <= 120 ppm/C | 43.9 | 64.8 | 32.7 | schematic, drift |
-| core_vref_drift (one drawn core alone) | <= 120 ppm/C | 45.8 | 64.4 | 34.4 | extracted, core |
-| loop_phase_margin | >= 55 deg | 86.1 | 86.7 | 86.0 | schematic, loop |
+| vref_drift (worst core, box method) | <= 120 ppm/C | 16.3 | 28.5 | 20.6 | schematic, drift |
+| core_vref_drift (one drawn core alone) | <= 120 ppm/C | 13.5 | 26.4 | 23.6 | extracted, core |
+| loop_phase_margin | >= 55 deg | 86.9 | 87.2 | 86.1 | schematic, loop |
 | opamp_dc_gain (worst of core, follower, integrator points) | >= 60 dB | 73.4 | 70.4 | 70.4 | schematic, opamp |
-| supply_sensitivity (V_BE/V_REF, 2.7 to 3.6 V) | <= 0.5 C/V | 0.011 | 0.001 | 0.043 | schematic, supply |
+| supply_sensitivity (V_BE/V_REF, 2.7 to 3.6 V) | <= 0.5 C/V | 0.012 | 0.002 | 0.108 | schematic, supply |
 | modulator_phase_margin (worst of five loops) | >= 55 deg | 64.0 | 68.6 | 63.5 | schematic, modulator |
-| wakeup_time (worst of 2.7/3.6 V, -40/125 C) | < 50 us | 0.93-1.65 over the 12 runs | | | schematic, wakeup |
-| startup (lowest V_REF after a 100 us ramp) | >= 0.9 V | 1.060 | 1.060 | 1.059 | schematic, startup |
+| wakeup_time (worst of 2.7/3.6 V, -40/125 C) | < 50 us | 0.95-1.76 over the 12 runs | | | schematic, wakeup |
+| startup (lowest V_REF after a 100 us ramp) | >= 0.9 V | 1.049 | 1.051 | 1.042 | schematic, startup |
 | powerdown_current (125 C, 3.6 V, fast) | <= 200 nA | | | 35.9 | schematic, powerdown |
 | powerdown_vdd_off (own row, R9) | <= 200 nA | 0.48 | 0.005 | 36.4 | schematic, powerdown |
 | startup_mismatch (own row, 5 samples a corner) | >= 0.9 V | 1.000-1.077 V over all 15 runs | | | schematic, startup |
-| vref_drift_mismatch (own row, 5 samples a corner) | <= 120 ppm/C | 146.6 | 164.9 | 134.6 | schematic, drift: not met (pending) |
+| vref_drift_mismatch (own row, 5 samples a corner) | <= 120 ppm/C | 65.8 | 80.0 | 152.4 | schematic, drift: 14 of 15 met, not met (pending) |
 
 Each block's shortest bench was also run at four corner crossings (`make crossings`: ss at -40 C
 and 3.6 V, ff at 125 C and 2.7 V, and ss and ff with the passives and bipolars opposite); every
 row is met there on the schematic, and the table is in doc/design-notes.md (Corner crossings).
 
-The drawn core: tobrel_opamp 90.9 x 114.7 um and tobrel_kuijk 148.7 x 75.4 um, 21,639 um² a core
+The drawn core: tobrel_opamp 90.9 x 114.7 um and tobrel_kuijk 158.0 x 144.5 um, 33,250 um² a core
 (doc/tobrel_opamp.png, doc/tobrel_kuijk.png); DRC clean in the kit's two KLayout decks, LVS
 matched, and its planted layout fault caught by LVS (`signoff run signoff/tobrel_core.toml`).
 
@@ -153,8 +158,11 @@ the layouts, then `signoff run` on every configuration in signoff/:
   the a_on shifter, so a missing VDD reads as power-down (R9).
 - **tobrel_kuijk has a vdda port** for its start-up injectors, which drive the core until its
   diodes conduct and then turn off.
-- **V_REF is about 1.06 V, not 1.2 V.** At 4 uA an npn13G2 unit sits at V_BE = 0.705 V and moves
-  about -1.1 mV/C; R_P2/R_P1 = 6.5 (26 units to 4) centres the drift at +40..+60 ppm/C.
+- **V_REF is about 1.05 V, not 1.2 V, and its slope is near zero at tt.** Q1 is nine npn13G2
+  units, each carrying 0.44 uA of the 4 uA branch, because the kit draws each instance's emitter
+  area with a 10 % sigma and one Q1 unit tilted V_REF by about 70 ppm/C (one sigma). R_P2/R_P1 =
+  7.375 (29.5 units to 4) puts the slope near zero at tt, below the +40..+60 ppm/C of R5, so that
+  the drift row holds over mismatch (doc/design-notes.md).
 - **The core op-amps get a bias that rises with temperature**, because the Kuijk network's
   branches leave through the op-amp's output; the followers, the integrator and the vcm driver
   get a ZTC one.

@@ -17,7 +17,7 @@ All VDDA-side logic levels are 0 / VDDA. `pd` is high for power-down. The contro
 | tobrel_bias | vdda vss pd ib_c0 ib_c1 ib_c2 ib_f0 ib_f1 ib_i ib_v vcm_ref bias_ok | every `ib_*` sinks a fixed current from an op-amp's or the vcm driver's ib pin (NMOS output, cascoded); vcm_ref 1.0-1.3 V, loaded only by the vcm driver's gate; bias_ok high only while the reference runs, low in power-down |
 | tobrel_vcm | vdda vss pd ib vcm_ref vcm | vcm driver: a follower of vcm_ref that takes the sampling plate's kick each phi1, so no kick reaches the bias block; pd high: off, vcm pulled to vss |
 | tobrel_opamp | vdda vss inp inn out ib pd | Miller two-stage, PMOS input; ib pin sits near vdda - V_SG and takes the bias current that sets every branch; pd high: every branch off, out pulled to vss |
-| tobrel_kuijk | vdda vss pd vref va vb | npn13G2 3x3 array (Q1 centre, Q2 = the eight around); vref -> R_P2 -> va -> Q1; vref -> R_P2 -> vb -> R_P1 -> Q2; collectors tied to bases; vdda feeds the start-up that drives the core until its diodes conduct, then turns off |
+| tobrel_kuijk | vdda vss pd vref va vb | npn13G2 9x9 array of 3x3 tiles (Q1 = the nine tile centres, Q2 = the 72 units around them); vref -> R_P2 -> va -> Q1; vref -> R_P2 -> vb -> R_P1 -> Q2; collectors tied to bases; vdda feeds the start-up that drives the core until its diodes conduct, then turns off |
 | tobrel_core | vdda vss ib pd vref vbe | parent: op-amp (inp = va, inn = vb, out = vref) + Kuijk network; vbe is node va |
 | tobrel_mux | vdda vss pd sel0 sel1 sel2 vbe0 vbe1 vbe2 vref0 vref1 vref2 vbe_k vref_k | six transmission gates, break-before-make; sel one-hot, VDDA level, straight from the up-shifters; pd or no sel: all open |
 | tobrel_sc | see spice/tobrel_sc.spice | one C_S, C_I = 2 C_S, reset switch, bottom-plate switching, bit latch transparent in phi1 |

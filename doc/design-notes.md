@@ -665,6 +665,60 @@ copy carries the change and the other two stay nominal.
   itself at every corner, so the startup row cannot see this slip (signoff/pending,
   startup_injector_on_vb).
 
+## Nine Q1 units in the Kuijk network (drift over mismatch, attempt 3)
+Runs are `signoff sim signoff/tobrel.toml BENCH` on 2026-12-24, schematic, one thread each. The
+ratio sweeps and the ten-sample estimates ran in scratch copies of the project, each with the
+netlist that tools/gen_kuijk.py writes for its case (not committed).
+
+- **Nine Q1 units against 72 Q2 units.** Symptom: vref_drift_mismatch up to 164.9 ppm/C with one
+  Q1 unit (attempt 2). Cause: the area of each npn13G2 instance is drawn on its own, so the tilt
+  falls only as sqrt(1/n + 1/(8n)) for n Q1 units. Estimate before simulating, from the figures of
+  the entry on the npn areas: one sigma of tilt is 71 ppm/C x (R_P2/R_P1 / 6.5) / sqrt(n) from the
+  npns and 9 ppm/C from the op-amp, so about 39 ppm/C with 4 units and 28 ppm/C with 9. With the
+  nominal box near 30 ppm/C, the worst of 15 cores lies about two sigma out, near 110 ppm/C with
+  4 units and 85 ppm/C with 9. Measured on seeds 1 to 10 (10 samples, 30 cores, drift): the
+  slope's sigma is 41.5 ppm/C with 4 units at ss_cold and 28.3 / 29.7 ppm/C with 9 units at
+  ss_cold / ff_hot. Fix: 9 Q1 units, each in the centre of its own 3x3 tile of a 9x9 array, every
+  unit its own instance. The cost is area (next entry) and 243 npn instances in the whole circuit
+  against 27, about a fifth more device evaluation per Newton iteration of the conversion, by the
+  per-device times in the tool notes (the conversion was not run). Each Q2 unit now carries about
+  55 nA at 27 C, below the model's stated V_BE range at 125 C.
+- **Ratio retuned for the lower V_BE1.** With 9 units each Q1 unit carries 1/9 of its branch, so
+  V_BE1 is V_T ln 9 lower and falls faster with temperature. A quarter unit of R_P2 moves the slope
+  by about 11 ppm/C with 4 or 9 units. R_P2 = 29.5 units (R_P2/R_P1 = 7.375) puts the slope near
+  zero at tt: box drift 16.3 / 28.5 / 20.6 ppm/C at tt / ss_cold / ff_hot. R_P1 and so the branch
+  current are unchanged. V_REF is now about 1.05 V at tt. This is below the +40 to +60 ppm/C window
+  at tt that R5 chose for the curvature after trim: held there (31 units), the worst corner sits
+  at 70 to 90 ppm/C and the mismatch row keeps little margin (signoff/pending, vref_drift_mismatch).
+- **Drift sweep on a spurious npn13G2 solution.** Symptom: a V_REF curve that steps or drifts away
+  from its neighbours, up to 1180 ppm/C (drift, ss_cold, 28 units with 4 Q1 units, V_REF 0.886 V
+  at 27 C), in 4 of 42 nominal runs of the ratio sweeps. Cause: swept up from -40 C, whose
+  operating point comes from ngspice's transient fallback, the continuation followed a solution
+  in which every npn unit's base current is negative (-85 nA against +1 nA) with 25 nA leaving at
+  its substrate node. It is not the running state: an operating point of the same case at 25 C,
+  and a 2 ms transient from it, sit at 1.056 V. Fix: the drift bench sweeps from -45 C and drops that point, as
+  benches/core.sp does. The four failed cases then give smooth curves. Sweeping down from 125 or
+  140 C was tried and not kept: at 125 C the first point sat 1 to 12 mV off the curve in 23 of 42
+  mismatch runs, and at 140 C the operating point stopped in 5 of the first 11 (in xbias.xq1 where
+  looked at). The
+  drift bench's V_REF lies 1.0-1.3 mV below the power-up transient's at the same temperature
+  (ff_hot, -40 C, four samples), the same at every core, so the box figure is not changed by it.
+- **Layout of the array.** The 9x9 array is drawn as nine rows of nine units with a substrate tap
+  at each end and between tiles. layout/tobrel_kuijk.py reads the resistor chains and the npn
+  count from spice/tobrel_kuijk.spice, so the two cannot differ, and places R_P1's units
+  symmetrically in the R_P2 ABBA row (66 units and two dummies). tobrel_kuijk is 157.97 x
+  144.48 um (22,824 um2, from 11,213), so a core is 33,250 um2. The array fills the left half of
+  its rows, and the area to its right is left empty.
+- **Results.** Nominal, schematic (wall time for the three corners on three cores): vref_drift
+  16.3 / 28.5 / 20.6 ppm/C (drift, 27 s), startup 1.0492 / 1.0511 / 1.0423 V (22 s), wakeup_time
+  0.95-1.76 us over the 12 runs (236 s), supply_sensitivity 0.0116 / 0.0017 / 0.108 C/V (20 s),
+  loop_phase_margin 86.9 / 87.2 / 86.1 deg (15 s). vref_drift_mismatch (5 samples at tt, ss_cold,
+  ff_hot, 130 s): 22.7-65.8 / 23.2-80.0 / 33.7-152.4 ppm/C, 14 of 15 met. The one miss is ff_hot
+  sample 4 (152.4 ppm/C): its -40 C point lies 7 to 10 mV above the rest of the curve in all three
+  cores alike, so it comes from the bias block rather than the Kuijk network. Without that point
+  the sample gives 87.7 ppm/C. A power-up transient of that sample at ff_hot and -40 C stops in
+  xbias.xq1 at 40.8 us, so the point could not be checked (signoff/pending, bias_fallback_op).
+
 ## Long runs: the modulator alone, other supplies, a ramp, looser tolerances
 Runs named here are `signoff sim` on 2026-12-23 at tt, schematic, one thread each with at most
 two side by side on a shared machine, so their wall times run above those of a run alone:
