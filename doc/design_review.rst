@@ -106,7 +106,10 @@ risk), minor (a figure is shown less well than it should be).
      - tobrel_kuijk has a vdda port and two injectors that drive the core until V_REF passes a
        threshold
      - rows startup, startup_mismatch, wakeup_mismatch; planted fault startup_injector_on_vb
-     - fixed; startup_mismatch 15 of 15 runs start (startup, 5 samples a corner); the planted fault is not caught, because the op-amp lifts V_REF on the ramp by itself (pending)
+     - fixed; with the 9x9 Kuijk array startup_mismatch starts 14 of 15 runs and one stops in
+       xbias.xq1 on the ramp (startup, 5 samples a corner; 15 of 15 with the 3x3 array, pending);
+       the planted fault fails the startup row at ss_cold only (3.1 mV), the op-amp lifting V_REF
+       on the ramp by itself at tt and ff_hot, and the full faults check was not completed (pending)
    * - S2
      - loss of bias_ok turned off the bias that must raise it again
      - serious

@@ -54,7 +54,7 @@ held to the schematic in signoff/tobrel.toml until the extraction replaces it th
 
 The sensing core's Kuijk network was redrawn on 2026-12-24 with nine Q1 units against 72 Q2 units
 (9x9 array). The rows vref_drift, core_vref_drift, loop_phase_margin, supply_sensitivity,
-wakeup_time, startup and vref_drift_mismatch were run again then; every other figure below is from
+wakeup_time, startup, vref_drift_mismatch and startup_mismatch were run again then; every other figure below is from
 the 3x3 array of 2026-12-23 and has not been run again.
 
 | row | limit | tt | ss_cold | ff_hot | netlist, run |
@@ -77,7 +77,7 @@ the 3x3 array of 2026-12-23 and has not been run again.
 | startup (lowest V_REF after a 100 us ramp) | >= 0.9 V | 1.049 | 1.051 | 1.042 | schematic, startup |
 | powerdown_current (125 C, 3.6 V, fast) | <= 200 nA | | | 35.9 | schematic, powerdown |
 | powerdown_vdd_off (own row, R9) | <= 200 nA | 0.48 | 0.005 | 36.4 | schematic, powerdown |
-| startup_mismatch (own row, 5 samples a corner) | >= 0.9 V | 1.000-1.077 V over all 15 runs | | | schematic, startup |
+| startup_mismatch (own row, 5 samples a corner) | >= 0.9 V | 1.003-1.036 V over 14 runs; ff_hot sample 4 stops in the bias block | | | schematic, startup: not met (pending) |
 | vref_drift_mismatch (own row, 5 samples a corner) | <= 120 ppm/C | 65.8 | 80.0 | 152.4 | schematic, drift: 14 of 15 met, not met (pending) |
 
 Each block's shortest bench was also run at four corner crossings (`make crossings`: ss at -40 C
@@ -99,7 +99,7 @@ Long runs outside CI (benches/long.toml, tt, schematic, 2026-12-23):
 
 Not met or not built (all in signoff/pending, with the reason): the model's rows (error_after_trim,
 error_after_trim_mismatch, error_with_failed_core, model_agreement), the logic rows (logic_bench,
-logic_reset), the flow rows, the own rows vref_drift_mismatch and supply_sensitivity_mismatch, and
+logic_reset), the flow rows, the own rows vref_drift_mismatch, startup_mismatch and supply_sensitivity_mismatch, and
 the extraction in the main configuration. The full CI run's report (build/signoff/tobrel/
 report.json) holds every figure of every row.
 

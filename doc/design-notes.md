@@ -718,6 +718,24 @@ netlist that tools/gen_kuijk.py writes for its case (not committed).
   cores alike, so it comes from the bias block rather than the Kuijk network. Without that point
   the sample gives 87.7 ppm/C. A power-up transient of that sample at ff_hot and -40 C stops in
   xbias.xq1 at 40.8 us, so the point could not be checked (signoff/pending, bias_fallback_op).
+- **Other mismatch rows on the new array.** With 5 samples at tt, ss_cold and ff_hot (schematic,
+  wall time for the 15 runs on three cores): loop_phase_margin_mismatch 85.9-87.4 deg, all met
+  (92 s). startup_mismatch starts 14 of 15 runs at 1.003-1.036 V, and ff_hot sample 4 stops in
+  xbias.xq1 at 28.3 us of the ramp (104 s); with the 3x3 array all 15 started.
+  supply_sensitivity_mismatch finishes 11 of 15 runs at 0.027-0.202 C/V, and 4 stop in xbias.xq1
+  (tt sample 2, ff_hot samples 2, 4 and 5; 149 s); before, 10 of 15 finished within 0.05 C/V. The
+  stops are the bias block's stall on the ramp (signoff/pending, supply_sensitivity_mismatch and
+  startup_mismatch). Why the supply figures rose, nominally 0.043 to 0.108 C/V at ff_hot, was not
+  traced.
+- **The planted start-up fault on the new array.** tests/faults/startup_inject_vb.patch was
+  regenerated for the netlist, its generator and the layout script. The faulty copy now finishes
+  at every corner: startup.vref_min_v 1.049 V at tt, 3.1 mV at ss_cold and 1.042 V at ff_hot
+  (`signoff run signoff/tobrel.toml --only faults`, schematic), so the row fails only at ss_cold.
+  At ff_hot it used to stop in xbias.xq1. The run was stopped in its clean pass, which reruns the
+  whole specification, so the check's verdict is not recorded (signoff/pending,
+  startup_injector_on_vb). With the drawn core, the planted LVS fault opamp_pair_drain_swap is
+  still caught, and `signoff run signoff/tobrel_core.toml` passes in 57 s: core_vref_drift
+  13.5 / 26.4 / 23.6 ppm/C (extracted).
 
 ## Long runs: the modulator alone, other supplies, a ramp, looser tolerances
 Runs named here are `signoff sim` on 2026-12-23 at tt, schematic, one thread each with at most
