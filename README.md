@@ -99,9 +99,9 @@ Long runs outside CI (benches/long.toml, tt, schematic, 2026-12-23):
 
 Not met or not built (all in signoff/pending, with the reason): the model's rows (error_after_trim,
 error_after_trim_mismatch, error_with_failed_core, model_agreement), the logic rows (logic_bench,
-logic_reset), the flow rows, the own rows vref_drift_mismatch, startup_mismatch and supply_sensitivity_mismatch, and
-the extraction in the main configuration. The full CI run's report (build/signoff/tobrel/
-report.json) holds every figure of every row.
+logic_reset), the flow rows, the own rows vref_drift_mismatch, startup_mismatch and
+supply_sensitivity_mismatch, and the extraction in the main configuration. The full CI run's
+report (build/signoff/tobrel/report.json) holds every figure of every row.
 
 ## Two commands
 
