@@ -679,7 +679,7 @@ netlist that tools/gen_kuijk.py writes for its case (not committed).
   4 units and 85 ppm/C with 9. Measured on seeds 1 to 10 (10 samples, 30 cores, drift): the
   slope's sigma is 41.5 ppm/C with 4 units at ss_cold and 28.3 / 29.7 ppm/C with 9 units at
   ss_cold / ff_hot. Fix: 9 Q1 units, each in the centre of its own 3x3 tile of a 9x9 array, every
-  unit its own instance. The cost is area (next entry) and 243 npn instances in the whole circuit
+  unit its own instance. The cost is area (layout entry below) and 243 npn instances in the whole circuit
   against 27, about a fifth more device evaluation per Newton iteration of the conversion, by the
   per-device times in the tool notes (the conversion was not run). Each Q2 unit now carries about
   55 nA at 27 C, below the model's stated V_BE range at 125 C.
@@ -696,13 +696,13 @@ netlist that tools/gen_kuijk.py writes for its case (not committed).
   operating point comes from ngspice's transient fallback, the continuation followed a solution
   in which every npn unit's base current is negative (-85 nA against +1 nA) with 25 nA leaving at
   its substrate node. It is not the running state: an operating point of the same case at 25 C,
-  and a 2 ms transient from it, sit at 1.056 V. Fix: the drift bench sweeps from -45 C and drops that point, as
-  benches/core.sp does. The four failed cases then give smooth curves. Sweeping down from 125 or
-  140 C was tried and not kept: at 125 C the first point sat 1 to 12 mV off the curve in 23 of 42
-  mismatch runs, and at 140 C the operating point stopped in 5 of the first 11 (in xbias.xq1 where
-  looked at). The
-  drift bench's V_REF lies 1.0-1.3 mV below the power-up transient's at the same temperature
-  (ff_hot, -40 C, four samples), the same at every core, so the box figure is not changed by it.
+  and a 2 ms transient from it, sit at 1.056 V. Fix: the drift bench sweeps from -45 C and drops
+  that point, as benches/core.sp does. The four failed cases then give smooth curves. Sweeping
+  down from 125 or 140 C was tried and not kept: at 125 C the first point sat 1 to 12 mV off the
+  curve in 23 of 42 mismatch runs, and at 140 C the operating point stopped in 5 of the first 11
+  (in xbias.xq1 where looked at). The drift bench's V_REF lies 1.0-1.3 mV below the power-up
+  transient's at the same temperature (ff_hot, -40 C, four samples), the same at every core, so
+  the box figure is not changed by it.
 - **Layout of the array.** The 9x9 array is drawn as nine rows of nine units with a substrate tap
   at each end and between tiles. layout/tobrel_kuijk.py reads the resistor chains and the npn
   count from spice/tobrel_kuijk.spice, so the two cannot differ, and places R_P1's units
