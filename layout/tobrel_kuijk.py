@@ -13,7 +13,7 @@ from tobrel_opamp import ROOT, WIRE, Block, Row, fail, load_kit  # noqa: E402
 
 
 def schematic():
-    """The resistor units (chain, top node, bottom node) and the npn count, read from the netlist."""
+    """Each chain's resistor units as (top, bottom) nodes, and the number of tiles, read from the netlist."""
     path = os.path.join(ROOT, "spice/tobrel_kuijk.spice")
     units, npns = {"A": [], "B": [], "P": []}, {"va": 0, "vq2": 0}
     with open(path) as netlist:
