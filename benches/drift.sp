@@ -7,9 +7,10 @@ Tobrel drift: V_REF box-method drift of three sensing cores, -40 to 125 C
 *   each core's V_REF at 27 C.
 * The sweep runs from 125 C down: there the operating point converges by source stepping and each
 * colder point starts from the one before. Started at -40 C it needed ngspice's transient fallback,
-* whose state held V_REF 0.4 mV low over the whole sweep at ss_cold (design notes). The nodeset below
-* puts the first Newton step near the running state (start-up released, V_REF about 1.06 V, both
-* diode nodes about 0.8 V).
+* whose state held V_REF 0.4 mV low over the whole sweep at ss_cold, and with 36 or 81 npn units it
+* could follow a spurious npn13G2 solution with every base current negative (design notes). The
+* nodeset below puts the first Newton step near the running state (start-up released, V_REF about
+* 1.06 V, both diode nodes about 0.8 V).
 * A dead core would show as a V_REF far from 1.06 V and a drift figure in the thousands.
 .include spice/tobrel_bias.spice
 .include spice/tobrel_vcm.spice

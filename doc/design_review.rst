@@ -57,7 +57,10 @@ risk), minor (a figure is shown less well than it should be).
      - V_REF centred at +40 to +60 ppm/C; one 8192-cycle trim conversion at each trim point (D3);
        the rational readout with a fixed curvature correction (D5)
      - row vref_drift; the error bench (not built yet)
-     - circuit part done: vref_drift 64.8 ppm/C worst (drift); the error bench is not built yet
+     - circuit part changed: nine Q1 units and R_P2/R_P1 = 7.375 put the slope near zero at tt for
+       the mismatch row, vref_drift 16.3 / 28.5 / 20.6 ppm/C (drift), below the +40 to +60 ppm/C
+       centring of the fix; vref_drift_mismatch 14 of 15 met, worst 152.4 ppm/C (drift, 5 samples,
+       pending); whether the curvature after trim holds is for the error bench, not built yet
    * - R6
      - a plain Miller op-amp's offset moves 160-500 uV per volt of VDDA (0.5-1.6 C/V)
      - serious
@@ -103,7 +106,10 @@ risk), minor (a figure is shown less well than it should be).
      - tobrel_kuijk has a vdda port and two injectors that drive the core until V_REF passes a
        threshold
      - rows startup, startup_mismatch, wakeup_mismatch; planted fault startup_injector_on_vb
-     - fixed; startup_mismatch 15 of 15 runs start (startup, 5 samples a corner); the planted fault is not caught, because the op-amp lifts V_REF on the ramp by itself (pending)
+     - fixed; with the 9x9 Kuijk array startup_mismatch starts 14 of 15 runs and one stops in
+       xbias.xq1 on the ramp (startup, 5 samples a corner; 15 of 15 with the 3x3 array, pending);
+       the planted fault fails the startup row at ss_cold only (3.1 mV), the op-amp lifting V_REF
+       on the ramp by itself at tt and ff_hot, and the full faults check was not completed (pending)
    * - S2
      - loss of bias_ok turned off the bias that must raise it again
      - serious
