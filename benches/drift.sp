@@ -5,21 +5,15 @@ Tobrel drift: V_REF box-method drift of three sensing cores, -40 to 125 C
 * Prints (benches/measure.py drift): vref_ppm_per_c = worst core's (max-min)/(mean*165 C)*1e6
 *   over -40..125 C (step 5 C), vref{0,1,2}_ppm_per_c each; the deck: vref0_v, vref1_v, vref2_v =
 *   each core's V_REF at 27 C.
-* The sweep runs from 125 C down: there the operating point converges by source stepping and each
-* colder point starts from the one before. Started at -40 C it needed ngspice's transient fallback,
-* whose state held V_REF 0.4 mV low over the whole sweep at ss_cold, and with 36 or 81 npn units it
-* could follow a spurious npn13G2 solution with every base current negative (design notes). The
-* nodeset below puts the first Newton step near the running state (start-up released, V_REF about
-* 1.06 V, both diode nodes about 0.8 V).
+* The nodeset below puts the first Newton step of the -45 C operating point near the running
+* state (start-up released, V_REF about 1.06 V, both diode nodes about 0.8 V); without it the
+* bias and core start-up loops end the operating point in NaN (npn thermal nodes) at ff_hot.
 * A dead core would show as a V_REF far from 1.06 V and a drift figure in the thousands.
 .include spice/tobrel_bias.spice
 .include spice/tobrel_vcm.spice
 .include spice/tobrel_opamp.spice
 .include spice/tobrel_kuijk.spice
 .include spice/tobrel_core.spice
-
-* KLU: SPARSE fills in on the extraction's coupling capacitors and runs ten to twenty times longer.
-.option klu
 
 vdda vdda 0 {vdd}
 rpd pd 0 1k
@@ -44,18 +38,32 @@ cm_vbe2 vbe2 0 5f
 .nodeset v(vref0)=1.06 v(vref1)=1.06 v(vref2)=1.06 v(vbe0)=0.8 v(vbe1)=0.8 v(vbe2)=0.8 v(xc0.vb)=0.8 v(xc1.vb)=0.8 v(xc2.vb)=0.8 v(xc0.xkj.sy)={vdd} v(xc1.xkj.sy)={vdd} v(xc2.xkj.sy)={vdd} v(xc0.xkj.sx)=0 v(xc1.xkj.sx)=0 v(xc2.xkj.sx)=0
 .control
 save v(vref0) v(vref1) v(vref2) v(vbe0) v(vbe1) v(vbe2) v(xc0.vb) v(xc1.vb) v(xc2.vb)
-dc temp 125 -40 -5
-* the sweep must reach both ends: 34 points from -40 to 125 C, else the figure is void
+* the sweep starts at -45 C and drops that point, as in benches/core.sp: the first point is the
+* operating point from ngspice's transient fallback and can sit a few mV off. Started at -40 C,
+* the sweep then left the running state for a spurious npn13G2 solution (every unit's base current
+* negative, V_REF 6-170 mV low) in 4 of 42 runs with 36 and 81 npn units.
+dc temp -45 125 5
 let npts = length(v(vref0))
-if npts <> 34
-  echo "drift: the temperature sweep has $&npts points, not 34"
+if npts <> 35
+  echo "drift: the temperature sweep has $&npts points, not 35"
   quit 1
 end
+let vref_sweep0 = v(vref0)[1,34]
+let vref_sweep1 = v(vref1)[1,34]
+let vref_sweep2 = v(vref2)[1,34]
 * benches/measure.py drift reads the sweep and prints vref_ppm_per_c, the worst core's box
 * drift (max-min)/(mean*(Tmax-Tmin))*1e6, and each core's
+set sweep = $curplot
+setplot new
+let temp = vector(34)*5 - 40
+setscale temp
+let vref0 = {$sweep}.vref_sweep0
+let vref1 = {$sweep}.vref_sweep1
+let vref2 = {$sweep}.vref_sweep2
 set wr_singlescale
 set wr_vecnames
-wrdata drift.txt v(vref0) v(vref1) v(vref2)
+wrdata drift.txt vref0 vref1 vref2
+setplot $sweep
 meas dc r0 find v(vref0) at=27
 meas dc r1 find v(vref1) at=27
 meas dc r2 find v(vref2) at=27

@@ -13,7 +13,7 @@ Tobrel loop: phase margin of one sensing core's loop, broken at the op-amp outpu
 .include spice/tobrel_opamp.spice
 .include spice/tobrel_kuijk.spice
 
-* KLU: SPARSE fills in on the extraction's coupling capacitors and runs ten to twenty times longer.
+* KLU: SPARSE fills in on the extraction's coupling capacitors.
 .option klu
 
 vdda vdda 0 {vdd}

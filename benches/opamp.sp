@@ -8,8 +8,7 @@ tobrel_opamp alone at its three operating points: sensing core, sampling buffer,
 * currents from a transient and the power-down current of one op-amp.
 * rshunt: 1 TOhm from every node to ground (pA at most) lets the operating point of the bias with
 * op-amps converge at ss_cold; without it ngspice fell back to a transient op in a wrong state.
-* KLU: SPARSE fills in on the extraction's coupling capacitors.
-.option klu rshunt=1e12
+.option rshunt=1e12
 .include spice/tobrel_opamp.spice
 .include spice/tobrel_bias.spice
 .include spice/tobrel_kuijk.spice

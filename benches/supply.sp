@@ -15,7 +15,7 @@ Tobrel supply: supply sensitivity of V_BE/V_REF of three sensing cores, in C per
 .include spice/tobrel_kuijk.spice
 .include spice/tobrel_core.spice
 
-* KLU: SPARSE fills in on the extraction's coupling capacitors and runs ten to twenty times longer.
+* KLU: SPARSE fills in on the extraction's coupling capacitors.
 * rshunt (1 TOhm at every node, pA at most): without it the power-up at ss_cold stops in the bias
 * block under KLU; it moves the figure by less than 0.001 C/V (design notes).
 .option klu rshunt=1e12

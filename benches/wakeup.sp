@@ -11,7 +11,7 @@ Tobrel wakeup: bias and three cores, loaded by the mux, released from power-down
 .include spice/tobrel_lvlup.spice
 .include spice/tobrel_mux.spice
 
-* KLU: SPARSE fills in on the extraction's coupling capacitors and runs ten to twenty times longer.
+* KLU: SPARSE fills in on the extraction's coupling capacitors.
 .option klu
 
 .param t_rel = 20u
