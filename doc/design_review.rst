@@ -6,8 +6,9 @@ Each finding of the design reviews of the plan (R1 to R11), of the second readin
 and of the kit check of the trim (D5), with its failing case, its severity, the fix or the reason
 for none, and the bench, row or test that covers it. "Row" is a row of
 ``signoff run signoff/tobrel.toml`` (or ``signoff/tobrel_core.toml`` where named); "own test" is a
-test of ``make test``. Figures are tt / ss_cold / ff_hot on the schematic unless marked otherwise;
-the run that made each is named in the status column.
+test of ``make test``. Figures are tt / ss_cold / ff_hot; "extracted" marks those simulated with
+the drawn op-amps and Kuijk networks from their extraction, as signoff/tobrel.toml now does, and
+the others are schematic. The run that made each is named in the status column.
 
 Severity: serious (a binding row or the main function fails), moderate (a budget or a figure is at
 risk), minor (a figure is shown less well than it should be).
@@ -30,13 +31,13 @@ risk), minor (a figure is shown less well than it should be).
        network; the cores see only gates
      - bench ``sample`` (project row sample_error); rows conversion_typical and
        conversion_corners
-     - fixed; sample_error 13.7 / 6.9 / 19.2 uV (sample); conversion code error 0.22 / 0.70 / 0.48 LSB (conversion)
+     - fixed; sample_error 14.9 / 6.6 / 18.6 uV (sample, extracted, ss_cold and ff_hot with the 3x3 Kuijk array); conversion code error 0.34 / 0.70 / 0.48 LSB (conversion, extracted, ss_cold and ff_hot with the 3x3 array)
    * - R2
      - CLK entered the VDDA clock generator with no level shifter
      - serious
      - a seventh tobrel_lvlup for CLK; the controller gates the clock outside a conversion
      - row powerdown_current (CLK toggling at the pin); conversion rows
-     - fixed; powerdown_current 35.9 nA at ff_hot (powerdown)
+     - fixed; powerdown_current 26.6 nA at ff_hot (powerdown, extracted)
    * - R3
      - the comparator strobe could race the phi2 switches and dump unsettled charge
      - serious
@@ -58,15 +59,16 @@ risk), minor (a figure is shown less well than it should be).
        the rational readout with a fixed curvature correction (D5)
      - row vref_drift; the error bench (not built yet)
      - circuit part changed: nine Q1 units and R_P2/R_P1 = 7.375 put the slope near zero at tt for
-       the mismatch row, vref_drift 16.3 / 28.5 / 20.6 ppm/C (drift), below the +40 to +60 ppm/C
-       centring of the fix; vref_drift_mismatch 14 of 15 met, worst 152.4 ppm/C (drift, 5 samples,
-       pending); whether the curvature after trim holds is for the error bench, not built yet
+       the mismatch row, vref_drift 12.9 / 22.1 / 21.4 ppm/C (drift, extracted; 16.3 / 28.5 / 20.6
+       on the schematic), below the +40 to +60 ppm/C centring of the fix; vref_drift_mismatch 15 of
+       15 met, worst 74.0 ppm/C (drift, 5 samples, extracted; 14 of 15 on the schematic); whether
+       the curvature after trim holds is for the error bench, not built yet
    * - R6
      - a plain Miller op-amp's offset moves 160-500 uV per volt of VDDA (0.5-1.6 C/V)
      - serious
      - cascoded tail and second-stage source in tobrel_opamp
      - row supply_sensitivity; project row opamp_supply_offset
-     - fixed; opamp_supply_offset 3.6 / 8.5 / 7.1 uV/V (opamp); supply_sensitivity 0.043 C/V worst (supply)
+     - fixed; opamp_supply_offset 3.4 / 10.3 / 7.7 uV/V (opamp, extracted); supply_sensitivity 0.117 C/V worst (supply, extracted)
    * - R7
      - right-plate switches inject charge that depends on VDDA, about 2 C/V
      - serious
@@ -87,7 +89,7 @@ risk), minor (a figure is shown less well than it should be).
      - power-down crosses as a_on, whose shifter reads power-down without VDD; pd forces run = 0
        and sel = 000 inside VDDA
      - project row powerdown_vdd_off
-     - fixed; powerdown_vdd_off 36.4 nA at ff_hot (powerdown)
+     - fixed; powerdown_vdd_off 28.1 nA at ff_hot (powerdown, extracted)
    * - R10
      - an OSR change mid-round mixed conversion lengths in one VALID set
      - serious
@@ -106,8 +108,8 @@ risk), minor (a figure is shown less well than it should be).
      - tobrel_kuijk has a vdda port and two injectors that drive the core until V_REF passes a
        threshold
      - rows startup, startup_mismatch, wakeup_mismatch; planted fault startup_injector_on_vb
-     - fixed; with the 9x9 Kuijk array startup_mismatch starts 14 of 15 runs and one stops in
-       xbias.xq1 on the ramp (startup, 5 samples a corner; 15 of 15 with the 3x3 array, pending);
+     - fixed; with the 9x9 Kuijk array startup_mismatch starts 15 of 15 runs at 1.025-1.062 V
+       (startup, 5 samples a corner, extracted; on the schematic one stops in xbias.xq1 on the ramp);
        the planted fault fails the startup row at ss_cold only (3.1 mV), the op-amp lifting V_REF
        on the ramp by itself at tt and ff_hot, and the full faults check was not completed (pending)
    * - S2
@@ -150,7 +152,7 @@ risk), minor (a figure is shown less well than it should be).
        a 32-cycle self-test mode, reltol 1e-3 for the long decks once C2 and C6 were mended
      - rows conversion_typical and conversion_corners in CI; the bench's wall times in the design
        notes
-     - in part: conversion in CI at every corner, 22.5-22.7 min a corner at reltol 1e-4, over the 20 min planned; reltol 1e-3 (KLU, gear) stops in the bias block at 97 us, in core 0's second cycle; reltol 5e-4 gives the same bits at tt, 1.2-1.5 times faster, not adopted (pending)
+     - in part: conversion in CI at every corner, 22.5-22.7 min a corner at reltol 1e-4 on the schematic, over the 20 min planned, and 1.04 times that on the extraction (28.7-29.2 min with the machine busy); reltol 1e-3 (KLU, gear) stops in the bias block at 97 us, in core 0's second cycle; reltol 5e-4 gives the same bits at tt, 1.2-1.5 times faster, not adopted (pending)
    * - C4
      - the integrator ran open loop before each round
      - moderate
@@ -164,14 +166,14 @@ risk), minor (a figure is shown less well than it should be).
      - moderate
      - the bench adds the integrator in reset (beta = 1) and in phi1
      - row modulator_phase_margin (worst of every configuration)
-     - fixed; modulator_phase_margin 64.0 / 68.6 / 63.5 deg, reset 66.9 / 72.1 / 66.4 and phi1 67.1 / 72.2 / 66.7 deg (modulator)
+     - fixed; modulator_phase_margin 58.7 / 63.2 / 58.4 deg (modulator, extracted; 64.0 / 68.6 / 63.5 on the schematic, reset 66.9 / 72.1 / 66.4 and phi1 67.1 / 72.2 / 66.7 deg)
    * - C6
      - operating points came from the transient fallback; one start-up mismatch run stopped in the
        bias block
      - moderate
      - a bias block whose DC problem is well posed and whose devices sit where the models behave
      - no operating-point fallback note on any bench; project row startup_mismatch
-     - in part (attempt 3 of 3): the bias block's forced start-up state is gone and every start-up mismatch run finishes (startup, 5 samples); drift (-40 C point) and loop still use the transient operating point, and 5 of 15 supply mismatch runs stop in xbias.xq1 (supply, 5 samples, 3 at ss_cold and 2 at ff_hot). Both were traced to the Kuijk start-up sense, whose weak node lets the DC stepping pass through the dead state and which releases and re-triggers while the op-amp cannot yet regulate (design notes). A latched sense with hysteresis (attempt 3) still needed the fallback in 14 of 24 one-core operating points and stopped the nominal supply run at tt, so it was not kept; not mended (pending)
+     - in part (attempt 3 of 3): the bias block's forced start-up state is gone and every start-up mismatch run finishes (startup, 5 samples); drift (11 of 15 mismatch samples, at 125 C since the sweep runs downward; its nominal runs need no fallback) and loop still use the transient operating point, and 5 of 15 supply mismatch runs stop in xbias.xq1 (supply, 5 samples, 3 at ss_cold and 2 at ff_hot). Both were traced to the Kuijk start-up sense, whose weak node lets the DC stepping pass through the dead state and which releases and re-triggers while the op-amp cannot yet regulate (design notes). A latched sense with hysteresis (attempt 3) still needed the fallback in 14 of 24 one-core operating points and stopped the nominal supply run at tt, so it was not kept; not mended (pending)
    * - C7
      - the converted ratio's own supply dependence was not measured
      - moderate
@@ -190,7 +192,7 @@ risk), minor (a figure is shown less well than it should be).
      - serious
      - the residue-corrected error in C and a count of phases and bits against N
      - project rows conversion_fine (0.3 C) and conversion_count
-     - fixed; conversion_fine 0.142 / 0.112 / 0.190 C and conversion_phase_count 0 (conversion)
+     - fixed; conversion_fine 0.101 / 0.076 / 0.132 C and conversion_phase_count 0 (conversion, extracted, ss_cold and ff_hot with the 3x3 Kuijk array)
    * - D2
      - the plan's controller text brought back the S2 deadlock
      - serious as written

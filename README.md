@@ -13,8 +13,8 @@ analog side sees from a falling clock edge.
 Status: every analog block exists as transistors, and the whole circuit (every analog block as
 transistors, the controller in Icarus through ngspice's d_cosim) wakes from power-down and
 converts a round at all three corners in CI. One sensing core (tobrel_opamp and tobrel_kuijk) is
-drawn, DRC and LVS clean, and its own row is met on the extraction; the main configuration still
-simulates the schematic of those two leaves (signoff/pending, extracted_rows). The real-number
+drawn, DRC and LVS clean, and signoff/tobrel.toml simulates the extraction of those two leaves
+(`make pex`) in every bench that holds them. The real-number
 model, the error and agreement benches, the controller's bench around the model and the OpenROAD
 flow are not built yet.
 
@@ -46,43 +46,44 @@ flow are not built yet.
 ## Results
 
 Figures from `signoff sim signoff/tobrel.toml BENCH` and `signoff run signoff/tobrel_core.toml` on
-this machine on 2026-12-23, one thread a run, at the corners of signoff/tobrel.limits.toml: tt
-(3.3 V, 27 C), ss_cold (2.7 V, -40 C, VDD 1.08 V, wcs passives and bipolars) and ff_hot (3.6 V,
-125 C, VDD 1.32 V, bcs). "schematic" is the transistor schematic with estimated wire loads;
-"extracted" is the drawn layout's extraction. The rows marked extracted in the specification are
-held to the schematic in signoff/tobrel.toml until the extraction replaces it there.
+this machine on 2026-12-24 (core row 2026-12-23), one thread a run, at the corners of
+signoff/tobrel.limits.toml: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, VDD 1.08 V, wcs passives and
+bipolars) and ff_hot (3.6 V, 125 C, VDD 1.32 V, bcs). "extracted" means that the drawn op-amps and
+Kuijk networks are simulated from their extraction (build/pex/, `make pex`) and every other block
+from its schematic with estimated wire loads; "schematic" marks a bench that holds no drawn leaf.
 
 The sensing core's Kuijk network was redrawn on 2026-12-24 with nine Q1 units against 72 Q2 units
-(9x9 array). The rows vref_drift, core_vref_drift, loop_phase_margin, supply_sensitivity,
-wakeup_time, startup, vref_drift_mismatch and startup_mismatch were run again then; every other figure below is from
-the 3x3 array of 2026-12-23 and has not been run again.
+(9x9 array). The conversion rows at ss_cold and ff_hot, sample_error and powerdown_vdd_off at
+ss_cold, and the modulator and race rows (whose benches hold no Kuijk network) are from the
+extraction with the 3x3 array of the same day; every other figure is from the 9x9 array.
 
 | row | limit | tt | ss_cold | ff_hot | netlist, run |
 |---|---|---|---|---|---|
-| conversion_typical, conversion_corners (worst core, N = 32) | <= 2 LSB | 0.22 | 0.70 | 0.48 | schematic, conversion |
-| active_current (from a_run's first rise to VALID) | <= 120 uA | 116.1 | (88.8) | (152.7) | schematic, conversion; the row is tt only |
-| conversion_fine (own row, residue-corrected ratio) | <= 0.3 C | 0.142 | 0.112 | 0.190 | schematic, conversion |
-| conversion_phase_count (own row, phases and bits against N) | 0 | 0 | 0 | 0 | schematic, conversion |
-| race_margin (own row, control change to phase edge) | >= 100 ns | 494.3 | 493.9 | 494.2 | schematic, race |
+| conversion_typical, conversion_corners (worst core, N = 32) | <= 2 LSB | 0.34 | 0.70 | 0.48 | extracted, conversion |
+| active_current (from a_run's first rise to VALID) | <= 120 uA | 116.2 | (88.9) | (152.8) | extracted, conversion; the row is tt only |
+| conversion_fine (own row, residue-corrected ratio) | <= 0.3 C | 0.101 | 0.076 | 0.132 | extracted, conversion |
+| conversion_phase_count (own row, phases and bits against N) | 0 | 0 | 0 | 0 | extracted, conversion |
+| race_margin (own row, control change to phase edge) | >= 100 ns | 494.3 | 493.8 | 494.2 | schematic, race |
 | clock_nonoverlap (own row) | >= 10 ns | 27.6 | 32.7 | 29.1 | schematic, race |
 | race_margin_hv, clock_nonoverlap_hv (own rows, ss_cold at VDDA 3.6 V) | >= 100 ns, >= 10 ns | | 494.2, 22.5 | | schematic, race |
-| sample_error (own row, what C_S holds at each phase end) | <= 100 uV | 13.7 | 6.9 | 19.2 | schematic, sample |
-| vref_drift (worst core, box method) | <= 120 ppm/C | 16.3 | 28.5 | 20.6 | schematic, drift |
+| sample_error (own row, what C_S holds at each phase end) | <= 100 uV | 14.9 | 6.6 | 21.6 | extracted, sample |
+| vref_drift (worst core, box method) | <= 120 ppm/C | 12.9 | 22.1 | 21.4 | extracted, drift |
 | core_vref_drift (one drawn core alone) | <= 120 ppm/C | 13.5 | 26.4 | 23.6 | extracted, core |
-| loop_phase_margin | >= 55 deg | 86.9 | 87.2 | 86.1 | schematic, loop |
-| opamp_dc_gain (worst of core, follower, integrator points) | >= 60 dB | 73.4 | 70.4 | 70.4 | schematic, opamp |
-| supply_sensitivity (V_BE/V_REF, 2.7 to 3.6 V) | <= 0.5 C/V | 0.012 | 0.002 | 0.108 | schematic, supply |
-| modulator_phase_margin (worst of five loops) | >= 55 deg | 64.0 | 68.6 | 63.5 | schematic, modulator |
-| wakeup_time (worst of 2.7/3.6 V, -40/125 C) | < 50 us | 0.95-1.76 over the 12 runs | | | schematic, wakeup |
-| startup (lowest V_REF after a 100 us ramp) | >= 0.9 V | 1.049 | 1.051 | 1.042 | schematic, startup |
-| powerdown_current (125 C, 3.6 V, fast) | <= 200 nA | | | 35.9 | schematic, powerdown |
-| powerdown_vdd_off (own row, R9) | <= 200 nA | 0.48 | 0.005 | 36.4 | schematic, powerdown |
-| startup_mismatch (own row, 5 samples a corner) | >= 0.9 V | 1.003-1.036 V over 14 runs; ff_hot sample 4 stops in the bias block | | | schematic, startup: not met (pending) |
-| vref_drift_mismatch (own row, 5 samples a corner) | <= 120 ppm/C | 65.8 | 80.0 | 152.4 | schematic, drift: 14 of 15 met, not met (pending) |
+| loop_phase_margin | >= 55 deg | 84.3 | 85.0 | 84.0 | extracted, loop |
+| opamp_dc_gain (worst of core, follower, integrator points) | >= 60 dB | 74.7 | 72.4 | 71.3 | extracted, opamp |
+| supply_sensitivity (V_BE/V_REF, 2.7 to 3.6 V) | <= 0.5 C/V | 0.012 | 0.003 | 0.117 | extracted, supply |
+| modulator_phase_margin (worst of five loops) | >= 55 deg | 58.7 | 63.2 | 58.4 | extracted, modulator |
+| wakeup_time (worst of 2.7/3.6 V, -40/125 C) | < 50 us | 0.88-1.82 over the 12 runs | | | extracted, wakeup |
+| startup (lowest V_REF after a 100 us ramp) | >= 0.9 V | 1.049 | 1.051 | 1.042 | extracted, startup |
+| powerdown_current (125 C, 3.6 V, fast) | <= 200 nA | | | 26.6 | extracted, powerdown |
+| powerdown_vdd_off (own row, R9) | <= 200 nA | 0.25 | 0.006 | 28.1 | extracted, powerdown |
+| startup_mismatch (own row, 5 samples a corner) | >= 0.9 V | 1.025-1.062 V over all 15 runs | | | extracted, startup |
+| vref_drift_mismatch (own row, 5 samples a corner) | <= 120 ppm/C | 58.1 | 74.0 | 46.2 | extracted, drift |
 
 Each block's shortest bench was also run at four corner crossings (`make crossings`: ss at -40 C
 and 3.6 V, ff at 125 C and 2.7 V, and ss and ff with the passives and bipolars opposite); every
 row is met there on the schematic, and the table is in doc/design-notes.md (Corner crossings).
+`make crossings` now simulates the extraction as well and has not been run on it yet.
 
 The drawn core: tobrel_opamp 90.9 x 114.7 um and tobrel_kuijk 158.0 x 144.5 um, 33,250 um² a core
 (doc/tobrel_opamp.png, doc/tobrel_kuijk.png); DRC clean in the kit's two KLayout decks, LVS
@@ -99,16 +100,16 @@ Long runs outside CI (benches/long.toml, tt, schematic, 2026-12-23):
 
 Not met or not built (all in signoff/pending, with the reason): the model's rows (error_after_trim,
 error_after_trim_mismatch, error_with_failed_core, model_agreement), the logic rows (logic_bench,
-logic_reset), the flow rows, the own rows vref_drift_mismatch, startup_mismatch and
-supply_sensitivity_mismatch, and the extraction in the main configuration. The full CI run's
-report (build/signoff/tobrel/report.json) holds every figure of every row.
+logic_reset), the flow rows, the own row supply_sensitivity_mismatch, and the runs on the
+extraction not made yet (extracted_rows). The full CI run's report (build/signoff/tobrel/
+report.json) holds every figure of every row.
 
 ## Two commands
 
 The main job, the whole-circuit conversion at typical: it powers up, wakes the macro from
 power-down and converts a self-test round (OSR = 3, N = 32 for each core), printing the three
 codes, each core's V_BE/V_REF and its residue-corrected ratio, code_error_lsb, fine_error_c and
-supply_current_ua. It takes about 23 minutes on one thread:
+supply_current_ua. It takes about half an hour on one thread (34.9 minutes on a busy machine):
 
     make convert
 
@@ -138,8 +139,8 @@ the layouts, then `signoff run` on every configuration in signoff/:
 | layout/ | tobrel_opamp.py and tobrel_kuijk.py: KLayout scripts that place the kit's PCells and draw the wires (`make layout`, GDS under build/) |
 | benches/ | plain ngspice decks, one per row; measure.py, the figures that ngspice's meas does not give; crossings.toml (`make crossings`); long.toml (`make modconv`, `make supply-conversion`, `make ramp-conversion`) |
 | signoff/ | tobrel.toml (cells, benches, faults, own rows), tobrel_core.toml (the drawn core), copies of the locked limits, pending |
-| tests/ | test_measure.py, test_extracted_npn.py; cases/ (inputs written here), faults/ (planted faults) |
-| tools/ | gen_kuijk.py, the generator of spice/tobrel_kuijk.spice; extracted_npn.py, the Kuijk extraction with selft=0 on its npns (`make pex`) |
+| tests/ | test_measure.py, test_extracted_npn.py, test_extracted_merge.py; cases/ (inputs written here), faults/ (planted faults) |
+| tools/ | gen_kuijk.py, the generator of spice/tobrel_kuijk.spice; extracted_npn.py (selft=0 on the Kuijk extraction's npns) and extracted_merge.py (fingers and the op-amp's RX merged, capacitors under 0.1 fF left out), which `make pex` runs on Magic's extractions |
 | doc/ | blocks.md (ports and currents), datasheet.md, design-notes.md, design_review.rst (the review table), layout pictures |
 
 ## Design choices and where they leave the plan

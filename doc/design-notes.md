@@ -737,6 +737,124 @@ netlist that tools/gen_kuijk.py writes for its case (not committed).
   still caught, and `signoff run signoff/tobrel_core.toml` passes in 57 s: core_vref_drift
   13.5 / 26.4 / 23.6 ppm/C (extracted).
 
+## The extraction in the main configuration
+Runs are `signoff sim signoff/tobrel.toml BENCH` on 2026-12-24, one thread each, at most three
+side by side, extracted unless marked schematic. The window runs were scratch copies of the
+conversion deck stopped at 115 us (wake-up to 95 us, then core 0's first 20 cycles), tt, KLU, one
+thread each, with ngspice's `rusage all` (not committed). Every entry but the last was run with
+the 3x3 Kuijk array; the last gives the figures with the 9x9 array.
+
+- **The conversion on the extraction was slow from the op-amp's fingers, not from convergence.**
+  Symptom: the conversion at tt on the extraction had not finished within its 50 minutes (22.5 on
+  the schematic). Cause: Magic writes every finger as a device of its own, so the extracted
+  tobrel_opamp had 56 MOS against the schematic's 21 (XMO1 and XMO2 as 12 each), and each of the
+  six op-amps added 35 PSP evaluations to every Newton iteration. The windows took the same
+  timepoints and iterations on both netlists; only the time a point differed:
+
+  | netlist in the window | wall | iterations | accepted points | load | factor |
+  |---|---|---|---|---|---|
+  | schematic | 405.7 s | 129,166 | 34,446 | 331.6 s | 33.2 s |
+  | extraction as signoff writes it | 689.6 s | 128,798 | 34,241 | 548.5 s | 64.5 s |
+  | fingers merged | 477.5 s | 128,806 | 34,344 | 369.4 s | 49.2 s |
+  | and capacitors under 0.1 fF left out | 439.7 s | 128,804 | 34,346 | 347.3 s | 40.9 s |
+  | and the op-amp's RX as one resistor | 421.1 s | 128,602 | 34,337 | 338.1 s | 36.8 s |
+
+  The wake-up part alone (0 to 95 us) took 98.6 s on the schematic and 161.3 s on the extraction
+  as written, again at equal timepoints. Fix: tools/extracted_merge.py in `make pex` writes
+  build/pex/tobrel_opamp.spice and build/pex/tobrel_kuijk.spice, which the `extracted` keys of
+  both leaves name. It merges parallel fingers with the same terminals and length into one device
+  with their total w, ng, junction areas and perimeters, and drops devices whose terminals are all
+  one net, as LVS does; both are exact. It leaves out capacitors under 0.1 fF, as Magic's ext2spice
+  cthresh would: 131 of 281 in the op-amp and 279 of 552 in the Kuijk network, which keeps 98.5 %
+  and 97.6 % of Magic's capacitance (360.5 of 366.1 fF and 388.2 of 397.6 fF). For the op-amp it
+  merges the 20 drawn RX units (9.5 um each) into one rppd of 190 um, as the schematic has it and
+  as LVS merges them, and splits each capacitor on an inner node in halves onto the two ends; the
+  merged resistor lacks the 38 inner contact heads (70 Ohm each in the kit's model), so it is
+  about 2.6 % (2.7 kOhm) below the drawn chain, like the schematic. signoff matched both netlists
+  to their schematics. The last two steps cost little at tt (fingers merged only, against all
+  three steps): vref_drift 44.78 and 45.10 ppm/C, loop_phase_margin 84.27 and 84.58 deg,
+  opamp_dc_gain 73.72 and 73.54 dB, opamp_supply_offset 2.96 and 3.20 uV/V, supply_sensitivity
+  0.0115 and 0.0106 C/V, startup 1.0604 V in both (runs tt_a and all_tt).
+- **The conversion on the extraction at the three corners.** conversion (conv_tt, conv_ss_cold,
+  conv_ff_hot, extracted): code_error_lsb 0.216 / 0.700 / 0.479, fine_error_c 0.105 / 0.076 /
+  0.132 C, conversion_phase_count 0 and active current 116.2 uA at tt (0.216 / 0.700 / 0.479 LSB
+  and 0.142 / 0.112 / 0.190 C on the schematic). The three ran side by side on three cores while
+  other simulations kept the machine's other five cores busy (load about 9.5), in 28.8 / 28.7 /
+  29.2 minutes. By the window's ratio (421.1 s against 405.7 s) the extraction costs 1.04 times
+  the schematic, so a run alone takes about 23.4 minutes at reltol 1e-4, an estimate from the
+  schematic's 22.5 minutes; with reltol 5e-4 (1.2 to 1.5 times faster on the schematic, see Long
+  runs) it would come to about 16 to 20 minutes, which was not run on the extraction.
+- **Every bench at the three corners on the extraction, 3x3 array.** all_tt, all_ss_cold and
+  all_ff_hot (opamp, drift, loop, supply, startup, wakeup, modulator, powerdown, sample, race, each
+  corner on one thread, 18.7 / 16.9 / 26.3 minutes for the set, most of it sample, race and
+  powerdown) met every row. The modulator's worst loop lost about 5 deg against the schematic
+  (58.7 / 63.2 / 58.4 deg against 64.0 / 68.6 / 63.5), 3.4 deg above its 55 deg at ff_hot; the
+  modulator bench holds no Kuijk network, so this stands with the 9x9 array. The race bench holds
+  no drawn leaf and is schematic. Over mismatch (5 samples a corner): startup_mismatch 1.001 to
+  1.074 V (mm_a), loop_phase_margin_mismatch 84.0 to 85.5 deg (mm_loop), vref_drift_mismatch
+  64.2 to 184.0 ppm/C with 8 of 15 over 120 ppm/C (mm_b, one Q1 unit).
+- **KLU's singular warnings sit on the drawn RX units.** Symptom: under KLU alone the drift deck
+  on the extraction printed "singular matrix" at the inner nodes of the op-amp's RX units
+  (xc0.xamp.net_6_2_43_75 and others), then every operating-point method failed at -40 C.
+  Findings (scratch copies of the drift deck at tt, KLU): the warnings come in the first Newton
+  step at every temperature, also when the sweep starts at 125 C, where the stepping then
+  converges. The extraction holds one floating piece a rppd unit (20 in the op-amp, 58 in the
+  Kuijk network, capacitors only, tied down by Magic's 1e15 Ohm); with those left out the warnings
+  stay, and with the RX units merged into one resistor they are gone. A two-unit rppd chain alone
+  is not singular under KLU, so the cause was not traced below the RX chain. Fix: the RX merge
+  above.
+- **The -40 C failure is the start of the sweep, not the extraction.** With the RX merged the
+  drift deck under KLU still failed every operating-point method at -40 C, and so does the
+  schematic's: SPARSE reaches that point only through the transient fallback (bias_fallback_op),
+  and KLU's fallback stops in xbias.xq1 unless rshunt is set. The state that fallback left held
+  V_REF 0.42 to 0.44 mV low over the whole sweep at ss_cold, against the same deck swept from
+  125 C down (62.83 against 65.33 ppm/C). Swept down, the nominal runs converged by source
+  stepping at every corner under KLU alone (46.31 / 65.33 / 35.01 ppm/C), but 11 of the 15
+  mismatch samples still reached their 125 C point through the fallback (mm_b), as the entry on
+  the spurious npn solution reports for the 9x9 array. With the 9x9 array the bench's start at
+  -45 C under KLU and rshunt lost the nominal tt run (its transient fallback stopped, q9_drift).
+  Fix: the drift deck is left as it was, on SPARSE with its -45 C start and no rshunt. With the
+  fingers merged and the small capacitors left out, SPARSE runs it in 23 s at tt (382 s on
+  Magic's netlist as written), so KLU is not needed there.
+- **Where rshunt stays, and what it moves.** Scratch copies of each deck with rshunt 1e14 (rs14)
+  and without it (rs0), against 1e12, extracted, KLU, 3x3 array:
+
+  | bench, corner | no rshunt | 1e14 | 1e12 |
+  |---|---|---|---|
+  | drift (from 125 C), ss_cold | 65.335 ppm/C | 65.335 ppm/C | 65.328 ppm/C |
+  | loop, tt / ss_cold / ff_hot | 84.74 / 85.10 / 84.19 deg | 84.74 / 85.13 / 84.21 deg | 84.58 / 85.10 / 84.21 deg |
+  | supply, tt / ss_cold / ff_hot | 0.0115 / stops / 0.0455 C/V | 0.0115 / stops / 0.0446 C/V | 0.0106 / 0.0020 / 0.0446 C/V |
+  | wakeup, 12 runs (tt, ss_cold, ff_hot) | 1.0241-1.7088 us | 1.3353-1.7088 us (ss_cold) | 1.0241-1.7087 us |
+
+  rshunt 1e12 moves V_REF in the drift deck by 1.8 to 3.0 uV (1e14: 0.02 to 0.03 uV), 0.007 ppm/C
+  of the figure. Loop and wakeup converge at every corner without it and run KLU alone (the wakeup
+  run that failed at ff_hot, -40 C, 2.7 V in the first pass was on the extraction with the RX
+  units). Without it the supply power-up at ss_cold stops in the bias block ("xbias.okn" at
+  55.5 us, the C6 stall), so supply keeps it, and it moves supply_sensitivity by less than
+  0.001 C/V against its 0.5 C/V. The op-amp deck keeps SPARSE and the rshunt it already had: under
+  KLU it found no operating point at tt and ss_cold without rshunt, and with the 9x9 array none at
+  ss_cold with it, while SPARSE runs it in about 13 s a corner. The powerdown deck runs KLU
+  without rshunt, whose pA at every node would sit on its figure (0.069 nA at tt).
+- **Results with the 9x9 array.** After the merge of the nine-Q1 Kuijk network `make pex` keeps
+  329 of its 820 capacitors (97.6 % of Magic's 780.8 fF). Extracted, tt / ss_cold / ff_hot
+  (q9_tt, q9_corners, q9_drift2, opq_sparse, q9_ff, q9_conv_tt): vref_drift 12.90 / 22.10 /
+  21.43 ppm/C (schematic 16.3 / 28.5 / 20.6), loop_phase_margin 84.26 / 85.04 / 83.95 deg,
+  opamp_dc_gain 74.69 / 72.42 / 71.32 dB and opamp_supply_offset 3.35 / 10.35 / 7.70 uV/V (SPARSE),
+  supply_sensitivity 0.0125 / 0.0034 / 0.1172 C/V, startup 1.0492 / 1.0511 / 1.0421 V,
+  wakeup_time 0.88 to 1.82 us over the 12 runs, powerdown 0.069 nA and powerdown_vdd_off
+  0.249 nA at tt, sample_error 14.9 uV at tt. vref_drift_mismatch is met on the extraction: 23.0
+  to 58.1 / 30.7 to 74.0 / 34.9 to 46.2 ppm/C, 15 of 15 (q9_drift2, 387 s for the 18 runs), where
+  the schematic missed ff_hot sample 4 at 152.4 ppm/C; the extraction holds other device instances,
+  so each seed draws other values, and its -45 C fallback point is dropped as on the schematic.
+  The conversion at tt (q9_conv_tt): code_error_lsb 0.338, fine_error_c 0.101 C,
+  conversion_phase_count 0, active current 116.2 uA, in 34.9 minutes on a busy machine against
+  28.8 with the 3x3 array, the 243 npn instances costing about a fifth more, as the array's own
+  entry estimated. Over mismatch (q9_mm, 617 s for 36 runs): startup_mismatch
+  1.025 to 1.062 V, all 15 start, and loop_phase_margin_mismatch 83.9 to 85.7 deg. powerdown_current
+  26.6 nA and powerdown_vdd_off 28.1 nA at ff_hot, sample_error 21.6 uV at ff_hot (q9_ff, 20.0
+  minutes for the two). Both mismatch rows that the schematic misses with the 9x9 array
+  (vref_drift_mismatch, startup_mismatch) are met on the extraction, so their pending rows went.
+
 ## Long runs: the modulator alone, other supplies, a ramp, looser tolerances
 Runs named here are `signoff sim` on 2026-12-23 at tt, schematic, one thread each with at most
 two side by side on a shared machine, so their wall times run above those of a run alone:
