@@ -54,8 +54,8 @@ held to the schematic in signoff/tobrel.toml until the extraction replaces it th
 
 The sensing core's Kuijk network was redrawn on 2026-12-24 with nine Q1 units against 72 Q2 units
 (9x9 array). The rows vref_drift, core_vref_drift, loop_phase_margin, supply_sensitivity,
-wakeup_time, startup, vref_drift_mismatch and startup_mismatch were run again then; every other figure below is from
-the 3x3 array of 2026-12-23 and has not been run again.
+wakeup_time, startup and their mismatch rows were run again then; every other figure below is
+from the 3x3 array of 2026-12-23 and has not been run again.
 
 | row | limit | tt | ss_cold | ff_hot | netlist, run |
 |---|---|---|---|---|---|

@@ -720,7 +720,7 @@ netlist that tools/gen_kuijk.py writes for its case (not committed).
   xbias.xq1 at 40.8 us, so the point could not be checked (signoff/pending, bias_fallback_op).
 - **Other mismatch rows on the new array.** With 5 samples at tt, ss_cold and ff_hot (schematic,
   wall time for the 15 runs on three cores): loop_phase_margin_mismatch 85.9-87.4 deg, all met
-  (92 s). startup_mismatch starts 14 of 15 runs at 1.003-1.036 V, and ff_hot sample 4 stops in
+  (92 s). wakeup_mismatch 1.15-1.83 us, all met (531 s with the 12 nominal wakeup runs). startup_mismatch starts 14 of 15 runs at 1.003-1.036 V, and ff_hot sample 4 stops in
   xbias.xq1 at 28.3 us of the ramp (104 s); with the 3x3 array all 15 started.
   supply_sensitivity_mismatch finishes 11 of 15 runs at 0.027-0.202 C/V, and 4 stop in xbias.xq1
   (tt sample 2, ff_hot samples 2, 4 and 5; 149 s); before, 10 of 15 finished within 0.05 C/V. The
