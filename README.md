@@ -54,14 +54,14 @@ held to the schematic in signoff/tobrel.toml until the extraction replaces it th
 
 The sensing core's Kuijk network was redrawn on 2026-12-24 with nine Q1 units against 72 Q2 units
 (9x9 array). The rows vref_drift, core_vref_drift, loop_phase_margin, supply_sensitivity,
-wakeup_time, startup and their mismatch rows were run again then; every other figure below is
-from the 3x3 array of 2026-12-23 and has not been run again.
+wakeup_time, startup, their mismatch rows and the conversion rows were run again then; every
+other figure below is from the 3x3 array of 2026-12-23 and has not been run again.
 
 | row | limit | tt | ss_cold | ff_hot | netlist, run |
 |---|---|---|---|---|---|
-| conversion_typical, conversion_corners (worst core, N = 32) | <= 2 LSB | 0.22 | 0.70 | 0.48 | schematic, conversion |
-| active_current (from a_run's first rise to VALID) | <= 120 uA | 116.1 | (88.8) | (152.7) | schematic, conversion; the row is tt only |
-| conversion_fine (own row, residue-corrected ratio) | <= 0.3 C | 0.142 | 0.112 | 0.190 | schematic, conversion |
+| conversion_typical, conversion_corners (worst core, N = 32) | <= 2 LSB | 0.34 | 0.53 | 0.33 | schematic, conversion |
+| active_current (from a_run's first rise to VALID) | <= 120 uA | 116.2 | (88.9) | (152.9) | schematic, conversion; the row is tt only |
+| conversion_fine (own row, residue-corrected ratio) | <= 0.3 C | 0.131 | 0.098 | 0.151 | schematic, conversion |
 | conversion_phase_count (own row, phases and bits against N) | 0 | 0 | 0 | 0 | schematic, conversion |
 | race_margin (own row, control change to phase edge) | >= 100 ns | 494.3 | 493.9 | 494.2 | schematic, race |
 | clock_nonoverlap (own row) | >= 10 ns | 27.6 | 32.7 | 29.1 | schematic, race |

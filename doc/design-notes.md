@@ -727,6 +727,12 @@ netlist that tools/gen_kuijk.py writes for its case (not committed).
   stops are the bias block's stall on the ramp (signoff/pending, supply_sensitivity_mismatch and
   startup_mismatch). Why the supply figures rose, nominally 0.043 to 0.108 C/V at ff_hot, was not
   traced.
+- **Whole-circuit conversion on the new array.** conversion at tt, ss_cold and ff_hot (schematic,
+  three runs side by side on three cores of a shared machine): code_error_lsb 0.34 / 0.53 / 0.33,
+  fine_error_c 0.131 / 0.098 / 0.151 C, phase_count_error 0, supply_current_ua 116.2 at tt (116.1
+  before). They took 33.5 / 32.2 / 32.0 minutes, against 22.5-22.7 minutes alone on one thread
+  with the 3x3 array; the runs shared the machine, so the array's own share is not separated
+  (signoff/pending, conversion_speed).
 - **The planted start-up fault on the new array.** tests/faults/startup_inject_vb.patch was
   regenerated for the netlist, its generator and the layout script. The faulty copy now finishes
   at every corner: startup.vref_min_v 1.049 V at tt, 3.1 mV at ss_cold and 1.042 V at ff_hot
