@@ -681,7 +681,7 @@ netlist that tools/gen_kuijk.py writes for its case (not committed).
   ss_cold / ff_hot. Fix: 9 Q1 units, each in the centre of its own 3x3 tile of a 9x9 array, every
   unit its own instance. The cost is area (layout entry below) and 243 npn instances in the whole circuit
   against 27, about a fifth more device evaluation per Newton iteration of the conversion, by the
-  per-device times in the tool notes (the conversion was not run). Each Q2 unit now carries about
+  per-device times in the tool notes (the conversion's wall times are in an entry below). Each Q2 unit now carries about
   55 nA at 27 C, below the model's stated V_BE range at 125 C.
 - **Ratio retuned for the lower V_BE1.** With 9 units each Q1 unit carries 1/9 of its branch, so
   V_BE1 is V_T ln 9 lower and falls faster with temperature. A quarter unit of R_P2 moves the slope
