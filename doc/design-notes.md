@@ -681,7 +681,7 @@ netlist that tools/gen_kuijk.py writes for its case (not committed).
   ss_cold / ff_hot. Fix: 9 Q1 units, each in the centre of its own 3x3 tile of a 9x9 array, every
   unit its own instance. The cost is area (layout entry below) and 243 npn instances in the whole circuit
   against 27, about a fifth more device evaluation per Newton iteration of the conversion, by the
-  per-device times in the tool notes (the conversion was not run). Each Q2 unit now carries about
+  per-device times in the tool notes (the conversion's wall times are in an entry below). Each Q2 unit now carries about
   55 nA at 27 C, below the model's stated V_BE range at 125 C.
 - **Ratio retuned for the lower V_BE1.** With 9 units each Q1 unit carries 1/9 of its branch, so
   V_BE1 is V_T ln 9 lower and falls faster with temperature. A quarter unit of R_P2 moves the slope
@@ -720,13 +720,19 @@ netlist that tools/gen_kuijk.py writes for its case (not committed).
   xbias.xq1 at 40.8 us, so the point could not be checked (signoff/pending, bias_fallback_op).
 - **Other mismatch rows on the new array.** With 5 samples at tt, ss_cold and ff_hot (schematic,
   wall time for the 15 runs on three cores): loop_phase_margin_mismatch 85.9-87.4 deg, all met
-  (92 s). startup_mismatch starts 14 of 15 runs at 1.003-1.036 V, and ff_hot sample 4 stops in
+  (92 s). wakeup_mismatch 1.15-1.83 us, all met (531 s with the 12 nominal wakeup runs). startup_mismatch starts 14 of 15 runs at 1.003-1.036 V, and ff_hot sample 4 stops in
   xbias.xq1 at 28.3 us of the ramp (104 s); with the 3x3 array all 15 started.
   supply_sensitivity_mismatch finishes 11 of 15 runs at 0.027-0.202 C/V, and 4 stop in xbias.xq1
   (tt sample 2, ff_hot samples 2, 4 and 5; 149 s); before, 10 of 15 finished within 0.05 C/V. The
   stops are the bias block's stall on the ramp (signoff/pending, supply_sensitivity_mismatch and
   startup_mismatch). Why the supply figures rose, nominally 0.043 to 0.108 C/V at ff_hot, was not
   traced.
+- **Whole-circuit conversion on the new array.** conversion at tt, ss_cold and ff_hot (schematic,
+  three runs side by side on three cores of a shared machine): code_error_lsb 0.34 / 0.53 / 0.33,
+  fine_error_c 0.131 / 0.098 / 0.151 C, phase_count_error 0, supply_current_ua 116.2 at tt (116.1
+  before). They took 33.5 / 32.2 / 32.0 minutes, against 22.5-22.7 minutes alone on one thread
+  with the 3x3 array; the runs shared the machine, so the array's own share is not separated
+  (signoff/pending, conversion_speed).
 - **The planted start-up fault on the new array.** tests/faults/startup_inject_vb.patch was
   regenerated for the netlist, its generator and the layout script. The faulty copy now finishes
   at every corner: startup.vref_min_v 1.049 V at tt, 3.1 mV at ss_cold and 1.042 V at ff_hot
