@@ -4,6 +4,10 @@
 * KLU: about 1.6 times faster than SPARSE here; interp keeps the stored vectors on the 10 ns grid
 .option klu interp
 
+* reltol 5e-4 in place of the configuration's 1e-4: at tt, ss_cold and ff_hot every one of the 96
+* phases applied the same bit, and the run is about 1.2 times faster (doc/design-notes.md)
+.option reltol=5e-4
+
 * probe of the simulation temperature (own node, connected to nothing else)
 btemp tsim 0 v=temper
 rtemp tsim 0 1meg
@@ -15,7 +19,10 @@ rtemp tsim 0 1meg
 .save vc1_13 vc1_12 vc1_11 vc1_10 vc1_9 vc1_8 vc1_7 vc1_6 vc1_5 vc1_4 vc1_3 vc1_2 vc1_1 vc1_0
 .save vc2_13 vc2_12 vc2_11 vc2_10 vc2_9 vc2_8 vc2_7 vc2_6 vc2_5 vc2_4 vc2_3 vc2_2 vc2_1 vc2_0
 .control
-tran 10n 232u
+* the run ends 2 us after core 2's run falls. No tmax on purpose: a longer maximum step than the
+* 10 ns grid raises ngspice's smallest step (1e-11 tmax) above what the bias block's start-up needs
+* on the VDDA ramp at ss_cold
+tran 10n 226u
 set wr_singlescale
 set wr_vecnames
 wrdata conversion.txt v(a_run) v(valid) v(a_sel0) v(x1.run_h) v(x1.xmod.xclk.p2) v(x1.bit_h)

@@ -141,10 +141,11 @@ risk), minor (a figure is shown less well than it should be).
      - the whole-circuit transient took 15 s a clocked cycle, hours a corner
      - serious
      - retiming moved out of the VDDA clock path, the analog clock stopped outside conversions,
-       a 32-cycle self-test mode, reltol 1e-3 for the long decks once C2 and C6 were mended
+       a 32-cycle self-test mode, reltol 5e-4 in the conversion decks (reltol 1e-3 stops in the
+       bias block)
      - rows conversion_typical and conversion_corners in CI; the bench's wall times in the design
        notes
-     - in part: conversion in CI at every corner, 22.5-22.7 min a corner at reltol 1e-4, over the 20 min planned; reltol 1e-3 (KLU, gear) stops in the bias block at 97 us, in core 0's second cycle; reltol 5e-4 gives the same bits at tt, 1.2-1.5 times faster, not adopted (pending)
+     - fixed: conversion in CI at every corner in 16.0 / 17.6 / 15.8 min a corner on one thread at reltol 5e-4, every one of the 96 bits as at reltol 1e-4 at each corner (conversion); a 100 ns maximum step and CLK as digital events stop in the bias block or at a_rst, so the 15 min wanted before the extracted leaves is reached at tt and ff_hot only (design notes)
    * - C4
      - the integrator ran open loop before each round
      - moderate

@@ -46,17 +46,18 @@ flow are not built yet.
 ## Results
 
 Figures from `signoff sim signoff/tobrel.toml BENCH` and `signoff run signoff/tobrel_core.toml` on
-this machine on 2026-12-23, one thread a run, at the corners of signoff/tobrel.limits.toml: tt
-(3.3 V, 27 C), ss_cold (2.7 V, -40 C, VDD 1.08 V, wcs passives and bipolars) and ff_hot (3.6 V,
-125 C, VDD 1.32 V, bcs). "schematic" is the transistor schematic with estimated wire loads;
-"extracted" is the drawn layout's extraction. The rows marked extracted in the specification are
-held to the schematic in signoff/tobrel.toml until the extraction replaces it there.
+this machine on 2026-12-23 (conversion on 2026-12-24), one thread a run, at the corners of
+signoff/tobrel.limits.toml: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, VDD 1.08 V, wcs passives and
+bipolars) and ff_hot (3.6 V, 125 C, VDD 1.32 V, bcs). "schematic" is the transistor schematic with
+estimated wire loads; "extracted" is the drawn layout's extraction. The rows marked extracted in
+the specification are held to the schematic in signoff/tobrel.toml until the extraction replaces
+it there.
 
 | row | limit | tt | ss_cold | ff_hot | netlist, run |
 |---|---|---|---|---|---|
 | conversion_typical, conversion_corners (worst core, N = 32) | <= 2 LSB | 0.22 | 0.70 | 0.48 | schematic, conversion |
-| active_current (from a_run's first rise to VALID) | <= 120 uA | 116.1 | (88.8) | (152.7) | schematic, conversion; the row is tt only |
-| conversion_fine (own row, residue-corrected ratio) | <= 0.3 C | 0.142 | 0.112 | 0.190 | schematic, conversion |
+| active_current (from a_run's first rise to VALID) | <= 120 uA | 116.3 | (89.0) | (152.9) | schematic, conversion; the row is tt only |
+| conversion_fine (own row, residue-corrected ratio) | <= 0.3 C | 0.150 | 0.115 | 0.194 | schematic, conversion |
 | conversion_phase_count (own row, phases and bits against N) | 0 | 0 | 0 | 0 | schematic, conversion |
 | race_margin (own row, control change to phase edge) | >= 100 ns | 494.3 | 493.9 | 494.2 | schematic, race |
 | clock_nonoverlap (own row) | >= 10 ns | 27.6 | 32.7 | 29.1 | schematic, race |
@@ -103,7 +104,7 @@ report.json) holds every figure of every row.
 The main job, the whole-circuit conversion at typical: it powers up, wakes the macro from
 power-down and converts a self-test round (OSR = 3, N = 32 for each core), printing the three
 codes, each core's V_BE/V_REF and its residue-corrected ratio, code_error_lsb, fine_error_c and
-supply_current_ua. It takes about 23 minutes on one thread:
+supply_current_ua. It takes 16 to 18 minutes on one thread:
 
     make convert
 
