@@ -742,6 +742,13 @@ f79e047) at the three corners.
   maximum step is given, the rest after each breakpoint of the CLK pulse source. The rejected
   steps are mostly truncation-error rejections, not Newton failures: at 10 iterations for each
   failure and two or more for each accepted step, the run would have needed over 430,000.
+- **Which blocks set the step.** A scratch deck wrote every node at every step from 95.4 to 97.6 us
+  (tt, core 0's first two cycles, 1668 steps), and each step was given to the node whose third
+  difference, the gear-2 error term, was largest against 5e-4 |v| + 1 uV. That is a proxy, not
+  ngspice's own charge-based test: the clock generator led 37 % of the steps, the SC network's
+  switches 20 %, the CLK up-shifter 16 %, the comparator 13 %, and the nets between blocks and the
+  bench's nodes 8 %; the cores, the bias block and the op-amps led 3 % together. Half of the steps were under 100 ps, in the bursts above. What
+  is left to cut is the clock path's own switching (fewer devices on it), not the solver.
 - **A 100 ns maximum step stops the ss_cold run on the VDDA ramp.** Symptom: with `tran 10n 226u
   0 100n` the tt run went through in 15 min 33 s with 66,956 accepted steps (prof_tmax), but the
   ss_cold run stopped after 9 s with "timestep too small" in x1.xbias.xq1 at 1.44 us, at a step of
