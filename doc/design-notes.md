@@ -781,7 +781,7 @@ f79e047) at the three corners.
   phase edge, with its own tests.
 - **The committed deck.** reltol 5e-4 and the run cut at 226 us, 2 us after core 2's run falls
   (it ran to 232 us). conversion at tt / ss_cold / ff_hot: 15 min 58 s / 17 min 38 s / 15 min
-  48 s, every bit the same as the reference in the 96 phases at each corner, and the figures of
+  48 s (ss_cold again: 17 min 22 s), every bit the same as the reference in the 96 phases at each corner, and the figures of
   r5e4 above to the last printed digit. Against 22.5 to 22.7 minutes at reltol 1e-4 that is 1.3 to
   1.4 times faster. The same setting run to 232 us took 18 min 42 s and 18 min 43 s earlier in the
   night, far more than its 6 us of idle time explain, so wall times on this shared machine spread by
