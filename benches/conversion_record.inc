@@ -4,10 +4,6 @@
 * KLU: about 1.6 times faster than SPARSE here; interp keeps the stored vectors on the 10 ns grid
 .option klu interp
 
-* reltol 5e-4 in place of the configuration's 1e-4: at tt, ss_cold and ff_hot each of the 96
-* phases applied the same bit as at 1e-4, and the run is about 1.2 times faster (design notes)
-.option reltol=5e-4
-
 * probe of the simulation temperature (own node, connected to nothing else)
 btemp tsim 0 v=temper
 rtemp tsim 0 1meg

@@ -730,8 +730,8 @@ f79e047) at the three corners.
   (ss_cold) and 0.081 mV (ff_hot), against 0.186 mV at tt. fine_error_c reads 0.150 / 0.115 /
   0.194 C against 0.142 / 0.112 / 0.190 C, code_error_lsb changes by less than 1e-4 LSB,
   phase_count_error stays 0 and the supply current moves by 0.05 % or less (116.26 / 88.95 /
-  152.91 uA). The conversion decks now carry `.option reltol=5e-4` in
-  benches/conversion_record.inc; the configuration keeps 1e-4 for every other bench.
+  152.91 uA). benches/conversion.sp now carries `.option reltol=5e-4`; the configuration keeps
+  1e-4 for every other bench.
 - **Where the time goes.** prof_base at tt (18 min 18 s): 83,048 accepted and 26,860 rejected
   steps, 354,152 Newton iterations (3.2 a step), and device evaluation 83 % of the 1094 s of
   analysis (factor 8 %, solve 3 %). The 99 clocked us hold 80 % of the accepted points, 685 a
@@ -779,6 +779,14 @@ f79e047) at the three corners.
   on every point and 118 uV under it on the grid. The deck keeps the 10 ns grid, so its figures
   stay comparable with earlier runs. Next: the ratio taken from the settled values before each
   phase edge, with its own tests.
+- **reltol 5e-4 stops the ramp conversion in the bias block.** Symptom: ramp_conversion at tt
+  (benches/long.toml) with reltol 5e-4 in the shared record file stopped after 16 min 6 s with
+  "timestep too small" in x1.xbias.xq1 at 217.03 us, at a step of 1.25e-20 s, with VDDA falling
+  through 2.75 V in core 2's conversion (ramp_tt, scratch folder). Cause: the bias block's
+  fragility on a moving supply (C6); the 96 matching bits at the three steady corners say nothing
+  about a ramp. Fix: the option sits in benches/conversion.sp alone, and conversion_ramp.sp keeps
+  the configuration's 1e-4. The supply conversion at 2.7 and 3.6 V (`make supply-conversion`)
+  runs conversion.sp and so now runs at 5e-4; it has not been run at that setting.
 - **The committed deck.** reltol 5e-4 and the run cut at 226 us, 2 us after core 2's run falls
   (it ran to 232 us). conversion at tt / ss_cold / ff_hot: 15 min 58 s / 17 min 38 s / 15 min
   48 s (ss_cold again: 17 min 22 s), every bit the same as the reference in the 96 phases at each corner, and the figures of
