@@ -141,11 +141,11 @@ risk), minor (a figure is shown less well than it should be).
      - the whole-circuit transient took 15 s a clocked cycle, hours a corner
      - serious
      - retiming moved out of the VDDA clock path, the analog clock stopped outside conversions,
-       a 32-cycle self-test mode, reltol 5e-4 in the conversion decks (reltol 1e-3 stops in the
-       bias block)
+       a 32-cycle self-test mode, reltol 5e-4 in the conversion bench's deck (reltol 1e-3 stops in
+       the bias block)
      - rows conversion_typical and conversion_corners in CI; the bench's wall times in the design
        notes
-     - fixed: conversion in CI at every corner in 16.0 / 17.6 / 15.8 min a corner on one thread at reltol 5e-4, every one of the 96 bits as at reltol 1e-4 at each corner (conversion); a 100 ns maximum step and CLK as digital events stop in the bias block or at a_rst, so the 15 min wanted before the extracted leaves is reached at tt and ff_hot only (design notes)
+     - fixed: conversion in CI at every corner in 16.0 / 17.6 / 15.8 min a corner on one thread at reltol 5e-4, every one of the 96 bits as at reltol 1e-4 at each corner (conversion); a 100 ns maximum step and CLK as digital events stop in the bias block or at a_rst, so the 15 min wanted before the extracted leaves is reached at tt and ff_hot only; the ramp conversion stops in the bias block at 5e-4 and keeps 1e-4 (design notes)
    * - C4
      - the integrator ran open loop before each round
      - moderate
