@@ -724,76 +724,76 @@ scratch copies of the deck at reltol 5e-4 that write every accepted point and pr
 rusage (not committed). The references are the reltol 1e-4 runs of the same circuit (commit
 f79e047) at the three corners.
 
-- **reltol 5e-4 keeps every bit at the three corners.** r5e4 at ss_cold and ff_hot (18 min 42 s
-  and 18 min 43 s) applied the same bit as the reference in each of the 96 phases, as the tt run
-  of 2026-12-23 had. The integrator output before each phi2 opens differs by at most 0.048 mV
-  (ss_cold) and 0.081 mV (ff_hot), against 0.186 mV at tt. fine_error_c reads 0.150 / 0.115 /
-  0.194 C against 0.142 / 0.112 / 0.190 C, code_error_lsb changes by less than 1e-4 LSB,
-  phase_count_error stays 0 and the supply current moves by 0.05 % or less (116.26 / 88.95 /
-  152.91 uA). benches/conversion.sp now carries `.option reltol=5e-4`; the configuration keeps
-  1e-4 for every other bench.
-- **Where the time goes.** prof_base at tt (18 min 18 s): 83,048 accepted and 26,860 rejected
-  steps, 354,152 Newton iterations (3.2 a step), and device evaluation 83 % of the 1094 s of
-  analysis (factor 8 %, solve 3 %). The 99 clocked us hold 80 % of the accepted points, 685 a
-  cycle, in four groups: 123 within 20 ns of the rising CLK edge and 100 at 40-70 ns, 104 within
-  10 ns of the falling edge and about 220 at 520-590 ns (the phase edges, the strobe and the bit's
-  down-shift). The idle 133 us (VDDA ramp, wake-up, settle cycles, tail) hold the other 20 % at 118
-  to 135 points a us: 100 of them because ngspice limits the step to the 10 ns output step when no
-  maximum step is given, the rest after each breakpoint of the CLK pulse source. The rejected
-  steps are mostly truncation-error rejections, not Newton failures: at 10 iterations for each
-  failure and two or more for each accepted step, the run would have needed over 430,000.
+- **reltol 5e-4 keeps every bit at the three corners.** r5e4 at ss_cold and ff_hot (18 min 42 s and
+  18 min 43 s) applied the same bit as the reference in each of the 96 phases, as the tt run of
+  2026-12-23 had. The integrator output before each phi2 opens differs by at most 0.048 mV (ss_cold)
+  and 0.081 mV (ff_hot), against 0.186 mV at tt. fine_error_c reads 0.150 / 0.115 / 0.194 C against
+  0.142 / 0.112 / 0.190 C, code_error_lsb changes by less than 1e-4 LSB, phase_count_error stays 0
+  and the supply current moves by 0.05 % or less (116.26 / 88.95 / 152.91 uA). benches/conversion.sp
+  now carries `.option reltol=5e-4`; the configuration keeps 1e-4 for every other bench.
+- **Where the time goes.** prof_base at tt (18 min 18 s): 83,048 accepted and 26,860 rejected steps,
+  354,152 Newton iterations (3.2 a step), and device evaluation 83 % of the 1094 s of analysis
+  (factor 8 %, solve 3 %). The 99 clocked us hold 80 % of the accepted points, 685 a cycle, in four
+  groups: 123 within 20 ns of the rising CLK edge and 100 at 40-70 ns, 104 within 10 ns of the
+  falling edge and about 220 at 520-590 ns (the phase edges, the strobe and the bit's down-shift).
+  The idle 133 us (VDDA ramp, wake-up, settle cycles, tail) hold the other 20 % at 118 to 135 points
+  a us: 100 of them because ngspice limits the step to the 10 ns output step when no maximum step is
+  given, the rest after each breakpoint of the CLK pulse source. The rejected steps are mostly
+  truncation-error rejections, not Newton failures: at 10 iterations for each failure and two or
+  more for each accepted step, the run would have needed over 430,000.
 - **Which blocks set the step.** A scratch deck wrote every node at every step from 95.4 to 97.6 us
   (tt, core 0's first two cycles, 1668 steps), and each step was given to the node whose third
   difference, the gear-2 error term, was largest against 5e-4 |v| + 1 uV. That is a proxy, not
   ngspice's own charge-based test: the clock generator led 37 % of the steps, the SC network's
   switches 20 %, the CLK up-shifter 16 %, the comparator 13 %, and the nets between blocks and the
-  bench's nodes 8 %; the cores, the bias block and the op-amps led 3 % together. Half of the steps were under 100 ps, in the bursts above. What
-  is left to cut is the clock path's own switching (fewer devices on it), not the solver.
-- **A 100 ns maximum step stops the ss_cold run on the VDDA ramp.** Symptom: with `tran 10n 226u
-  0 100n` the tt run went through in 15 min 33 s with 66,956 accepted steps (prof_tmax), but the
+  bench's nodes 8 %; the cores, the bias block and the op-amps led 3 % together. Half of the steps
+  were under 100 ps, in the bursts above. What is left to cut is the clock path's own switching
+  (fewer devices on it), not the solver.
+- **A 100 ns maximum step stops the ss_cold run on the VDDA ramp.** Symptom: with `tran 10n 226u 0
+  100n` the tt run went through in 15 min 33 s with 66,956 accepted steps (prof_tmax), but the
   ss_cold run stopped after 9 s with "timestep too small" in x1.xbias.xq1 at 1.44 us, at a step of
-  1.25e-19 s (conversion, ss_cold, that deck). Cause: ngspice sets the smallest step to 1e-11 of
-  the maximum step, so 100 ns raises it from 1e-19 to 1e-18 s, and the bias block's start-up on the
-  ramp at ss_cold cut its step below that (the C6 fragility). Fix: no maximum step; the deck says
-  why. On the tt run the 100 ns step cut the idle points by two thirds (43 against 125 a us).
+  1.25e-19 s (conversion, ss_cold, that deck). Cause: ngspice sets the smallest step to 1e-11 of the
+  maximum step, so 100 ns raises it from 1e-19 to 1e-18 s, and the bias block's start-up on the ramp
+  at ss_cold cut its step below that (the C6 fragility). Fix: no maximum step; the deck says why. On
+  the tt run the 100 ns step cut the idle points by two thirds (43 against 125 a us).
 - **CLK as digital events stops at the controller's first output.** Symptom: with CLK fed to the
-  controller by a d_source (its events at the instants the pulse once reached d_clk) and the
-  100 ns maximum step, the run stopped at 13.003 us, as the controller's first outputs changed,
-  with "timestep too small" on node a_rst at tt and in x1.xbias.xq1 at ss_cold, and again at tt
-  with the events moved by 0.08 ns (scratch copies). Cause not traced; with the pulse source, its
-  breakpoints hold the step short around each controller edge. Not kept: at 23 points a us over
-  the idle 127 us it would have saved under 4 % of the points.
-- **Core 0's first phase applies the comparator latch's power-up state.** Symptom: in prof_tmax
-  core 0's first phase applied 0 where the reference applied 1, and its second phase 1 where the
-  reference applied 0; the code, every later bit and the last residue were the same. Cause: bit_h
-  is set when the modulator powers up (13.0 us in the references) and no strobe fires before core
-  0's first phi2, so that phase applies whatever state the latch settled in; cores 1 and 2 start
-  from the previous core's last decision. The count and the residue-corrected result do not depend
-  on it, but a comparison of bits phase by phase must read core 0's first phase as undefined. Not
-  changed here (comparator and controller).
+  controller by a d_source (its events at the instants the pulse once reached d_clk) and the 100 ns
+  maximum step, the run stopped at 13.003 us, as the controller's first outputs changed, with
+  "timestep too small" on node a_rst at tt and in x1.xbias.xq1 at ss_cold, and again at tt with the
+  events moved by 0.08 ns (scratch copies). Cause not traced; with the pulse source, its breakpoints
+  hold the step short around each controller edge. Not kept: at 23 points a us over the idle 127 us
+  it would have saved under 4 % of the points.
+- **Core 0's first phase applies the comparator latch's power-up state.** Symptom: in prof_tmax core
+  0's first phase applied 0 where the reference applied 1, and its second phase 1 where the
+  reference applied 0; the code, every later bit and the last residue were the same. Cause: bit_h is
+  set when the modulator powers up (13.0 us in the references) and no strobe fires before core 0's
+  first phi2, so that phase applies whatever state the latch settled in; cores 1 and 2 start from
+  the previous core's last decision. The count and the residue-corrected result do not depend on it,
+  but a comparison of bits phase by phase must read core 0's first phase as undefined. Not changed
+  here (comparator and controller).
 - **fine_error_c depends on the output grid by 0.05 C.** Symptom: prof_base, which writes every
-  accepted point, gives fine_error_c 0.204 C where the same simulation on the 10 ns grid gives
-  0.150 C (tt). Cause: measure.py takes V_BE and V_REF as their mean over the conversion, kicks
-  included (9 to 17 mV for a few ns at each phase edge on vbe0 and vref0), and the 10 ns grid
-  samples those kicks only in part: over one cycle the mean of vref0 lies 87 uV under its median
-  on every point and 118 uV under it on the grid. The deck keeps the 10 ns grid, so its figures
-  stay comparable with earlier runs. Next: the ratio taken from the settled values before each
-  phase edge, with its own tests.
+  accepted point, gives fine_error_c 0.204 C where the same simulation on the 10 ns grid gives 0.150
+  C (tt). Cause: measure.py takes V_BE and V_REF as their mean over the conversion, kicks included
+  (9 to 17 mV for a few ns at each phase edge on vbe0 and vref0), and the 10 ns grid samples those
+  kicks only in part: over one cycle the mean of vref0 lies 87 uV under its median on every point
+  and 118 uV under it on the grid. The deck keeps the 10 ns grid, so its figures stay comparable
+  with earlier runs. Next: the ratio taken from the settled values before each phase edge, with its
+  own tests.
 - **reltol 5e-4 stops the ramp conversion in the bias block.** Symptom: ramp_conversion at tt
   (benches/long.toml) with reltol 5e-4 in the shared record file stopped after 16 min 6 s with
   "timestep too small" in x1.xbias.xq1 at 217.03 us, at a step of 1.25e-20 s, with VDDA falling
-  through 2.75 V in core 2's conversion (ramp_tt, scratch folder). Cause: the bias block's
-  fragility on a moving supply (C6); the 96 matching bits at the three steady corners say nothing
-  about a ramp. Fix: the option sits in benches/conversion.sp alone, and conversion_ramp.sp keeps
-  the configuration's 1e-4. The supply conversion at 2.7 and 3.6 V (`make supply-conversion`)
-  runs conversion.sp and so now runs at 5e-4; it has not been run at that setting.
-- **The committed deck.** reltol 5e-4 and the run cut at 226 us, 2 us after core 2's run falls
-  (it ran to 232 us). conversion at tt / ss_cold / ff_hot: 15 min 58 s / 17 min 38 s / 15 min
-  48 s (ss_cold again: 17 min 22 s), every bit the same as the reference in the 96 phases at each corner, and the figures of
-  r5e4 above to the last printed digit. Against 22.5 to 22.7 minutes at reltol 1e-4 that is 1.3 to
-  1.4 times faster. The same setting run to 232 us took 18 min 42 s and 18 min 43 s earlier in the
-  night, far more than its 6 us of idle time explain, so wall times on this shared machine spread by
-  about 15 %. The goal of about 15 minutes, which would leave room for the extracted leaves, is
-  reached at tt and ff_hot only. The bench's minutes in signoff/tobrel.toml are 40, about twice
-  the slowest corner, because in the whole sign-off run on eight cores a conversion took over 30
-  minutes against 22.5 alone.
+  through 2.75 V in core 2's conversion (ramp_tt, scratch folder). Cause: the bias block's fragility
+  on a moving supply (C6); the 96 matching bits at the three steady corners say nothing about a
+  ramp. Fix: the option sits in benches/conversion.sp alone, and conversion_ramp.sp keeps the
+  configuration's 1e-4. The supply conversion at 2.7 and 3.6 V (`make supply-conversion`) runs
+  conversion.sp and so now runs at 5e-4; it has not been run at that setting.
+- **The committed deck.** reltol 5e-4 and the run cut at 226 us, 2 us after core 2's run falls (it
+  ran to 232 us). conversion at tt / ss_cold / ff_hot: 15 min 58 s / 17 min 38 s / 15 min 48 s
+  (ss_cold again: 17 min 22 s), every bit the same as the reference in the 96 phases at each corner,
+  and the figures of r5e4 above to the last printed digit. Against 22.5 to 22.7 minutes at reltol
+  1e-4 that is 1.3 to 1.4 times faster. The same setting run to 232 us took 18 min 42 s and 18 min
+  43 s earlier in the night, far more than its 6 us of idle time explain, so wall times on this
+  shared machine spread by about 15 %. The goal of about 15 minutes, which would leave room for the
+  extracted leaves, is reached at tt and ff_hot only. The bench's minutes in signoff/tobrel.toml are
+  40, about twice the slowest corner, because in the whole sign-off run on eight cores a conversion
+  took over 30 minutes against 22.5 alone.
