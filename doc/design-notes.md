@@ -785,8 +785,10 @@ f79e047) at the three corners.
   through 2.75 V in core 2's conversion (ramp_tt, scratch folder). Cause: the bias block's fragility
   on a moving supply (C6); the 96 matching bits at the three steady corners say nothing about a
   ramp. Fix: the option sits in benches/conversion.sp alone, and conversion_ramp.sp keeps the
-  configuration's 1e-4. The supply conversion at 2.7 and 3.6 V (`make supply-conversion`) runs
-  conversion.sp and so now runs at 5e-4; it has not been run at that setting.
+  configuration's 1e-4; run so, with the record file's stop at 226 us, it repeated its figures of
+  2026-12-23 exactly (ramp4_tt, 24 min 47 s). The supply conversion at 2.7 and 3.6 V (`make
+  supply-conversion`) runs conversion.sp and so now runs at 5e-4; it has not been run at that
+  setting.
 - **The committed deck.** reltol 5e-4 and the run cut at 226 us, 2 us after core 2's run falls (it
   ran to 232 us). conversion at tt / ss_cold / ff_hot: 15 min 58 s / 17 min 38 s / 15 min 48 s
   (ss_cold again: 17 min 22 s), every bit the same as the reference in the 96 phases at each corner,
