@@ -109,7 +109,7 @@ report.json) holds every figure of every row.
 The main job, the whole-circuit conversion at typical: it powers up, wakes the macro from
 power-down and converts a self-test round (OSR = 3, N = 32 for each core), printing the three
 codes, each core's V_BE/V_REF and its residue-corrected ratio, code_error_lsb, fine_error_c and
-supply_current_ua. It takes about half an hour on one thread (34.9 minutes on a busy machine):
+supply_current_ua. It takes 16 to 18 minutes on one thread:
 
     make convert
 
