@@ -22,6 +22,8 @@ vdd  vdd  0 {vdd_core}
 * the controller's a_on: a 1.2 V standard-cell output, 2 ns edge, about 1 kOhm
 von a_on_src 0 pwl(0 0 {t_rel} 0 {t_rel+2n} {vdd_core})
 ron a_on_src a_on 1k
+* t_rel as a node, so that the control block writes the deck's own value for measure.py
+vtrel trel 0 {t_rel}
 con a_on 0 5f
 xup vdd vdda 0 a_on on_h pd tobrel_lvlup
 
@@ -42,7 +44,7 @@ xlf1 vdda 0 0 0 nf1 ib_f1 pd tobrel_opamp
 xli  vdda 0 0 0 ni  ib_i  pd tobrel_opamp
 cvcm vcm 0 0.5p
 
-.save v(vref0) v(vref1) v(vref2)
+.save v(vref0) v(vref1) v(vref2) v(trel)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -50,6 +52,7 @@ tran 20n 140u
 * benches/measure.py wakeup reads these: the time after t_rel at which the last V_REF
 * settles within 1 mV of its final value, every core started (final V_REF >= 0.9 V)
 wrdata wakeup.txt v(vref0) v(vref1) v(vref2)
-echo "t_rel = 20e-6" > wakeup.in
+let t_rel = v(trel)[0]
+echo "t_rel = $&t_rel" > wakeup.in
 .endc
 .end
