@@ -153,7 +153,7 @@ risk), minor (a figure is shown less well than it should be).
        the bias block)
      - rows conversion_typical and conversion_corners in CI; the bench's wall times in the design
        notes
-     - fixed: conversion in CI at every corner in 16.0 / 17.6 / 15.8 min a corner on one thread at reltol 5e-4, every one of the 96 bits as at reltol 1e-4 at each corner (conversion); a 100 ns maximum step and CLK as digital events stop in the bias block or at a_rst, so the 15 min wanted before the extracted leaves is reached at tt and ff_hot only; the ramp conversion stops in the bias block at 5e-4 and keeps 1e-4 (design notes)
+     - in part: conversion in CI at every corner; on the extraction with the 9x9 Kuijk array 26.3 / 26.1 / 25.6 min a corner on one thread, over the 20 min planned (signoff/pending, conversion_speed, attempt 3 of 3); on the schematic with the 3x3 array 16.0 / 17.6 / 15.8 min a corner at reltol 5e-4, every one of the 96 bits as at reltol 1e-4 at each corner (conversion); a 100 ns maximum step and CLK as digital events stop in the bias block or at a_rst, so the 15 min wanted before the extracted leaves is reached at tt and ff_hot only; the ramp conversion stops in the bias block at 5e-4 and keeps 1e-4 (design notes)
    * - C4
      - the integrator ran open loop before each round
      - moderate

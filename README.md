@@ -53,15 +53,15 @@ Kuijk networks are simulated from their extraction (build/pex/, `make pex`) and 
 from its schematic with estimated wire loads; "schematic" marks a bench that holds no drawn leaf.
 
 The sensing core's Kuijk network was redrawn on 2026-12-24 with nine Q1 units against 72 Q2 units
-(9x9 array). The conversion rows at ss_cold and ff_hot, sample_error and powerdown_vdd_off at
-ss_cold, and the modulator and race rows (whose benches hold no Kuijk network) are from the
-extraction with the 3x3 array of the same day; every other figure is from the 9x9 array.
+(9x9 array). sample_error and powerdown_vdd_off at ss_cold, and the modulator and race rows (whose
+benches hold no Kuijk network) are from the extraction with the 3x3 array of the same day; every
+other figure is from the 9x9 array. The conversion rows are from runs at reltol 5e-4 (the deck's).
 
 | row | limit | tt | ss_cold | ff_hot | netlist, run |
 |---|---|---|---|---|---|
-| conversion_typical, conversion_corners (worst core, N = 32) | <= 2 LSB | 0.34 | 0.70 | 0.48 | extracted, conversion |
-| active_current (from a_run's first rise to VALID) | <= 120 uA | 116.2 | (88.9) | (152.8) | extracted, conversion; the row is tt only |
-| conversion_fine (own row, residue-corrected ratio) | <= 0.3 C | 0.101 | 0.076 | 0.132 | extracted, conversion |
+| conversion_typical, conversion_corners (worst core, N = 32) | <= 2 LSB | 0.34 | 0.53 | 0.34 | extracted, conversion |
+| active_current (from a_run's first rise to VALID) | <= 120 uA | 116.3 | (89.0) | (152.9) | extracted, conversion; the row is tt only |
+| conversion_fine (own row, residue-corrected ratio) | <= 0.3 C | 0.112 | 0.066 | 0.093 | extracted, conversion |
 | conversion_phase_count (own row, phases and bits against N) | 0 | 0 | 0 | 0 | extracted, conversion |
 | race_margin (own row, control change to phase edge) | >= 100 ns | 494.3 | 493.8 | 494.2 | schematic, race |
 | clock_nonoverlap (own row) | >= 10 ns | 27.6 | 32.7 | 29.1 | schematic, race |
@@ -79,6 +79,8 @@ extraction with the 3x3 array of the same day; every other figure is from the 9x
 | powerdown_vdd_off (own row, R9) | <= 200 nA | 0.25 | 0.006 | 28.1 | extracted, powerdown |
 | startup_mismatch (own row, 5 samples a corner) | >= 0.9 V | 1.025-1.062 V over all 15 runs | | | extracted, startup |
 | vref_drift_mismatch (own row, 5 samples a corner) | <= 120 ppm/C | 58.1 | 74.0 | 46.2 | extracted, drift |
+| supply_sensitivity_mismatch (own row, 5 samples a corner) | <= 0.5 C/V | 0.013-0.401 over all 15 runs, worst ff_hot sample 2 | | | extracted, supply |
+| wakeup_mismatch (own row, 5 samples a corner) | < 50 us | 1.17-1.86 over all 15 runs | | | extracted, wakeup |
 
 Each block's shortest bench was also run at four corner crossings (`make crossings`: ss at -40 C
 and 3.6 V, ff at 125 C and 2.7 V, and ss and ff with the passives and bipolars opposite); every
@@ -100,8 +102,9 @@ Long runs outside CI (benches/long.toml, tt, schematic, 2026-12-23):
 
 Not met or not built (all in signoff/pending, with the reason): the model's rows (error_after_trim,
 error_after_trim_mismatch, error_with_failed_core, model_agreement), the logic rows (logic_bench,
-logic_reset), the flow rows, the own row supply_sensitivity_mismatch, and the runs on the
-extraction not made yet (extracted_rows). The full CI run's report (build/signoff/tobrel/
+logic_reset), the flow rows, the planted start-up fault that the startup row does not catch on
+the extraction, the bias block's operating-point fallback and the conversion bench's time. The
+full CI run's report (build/signoff/tobrel/
 report.json) holds every figure of every row.
 
 ## Two commands
@@ -109,7 +112,8 @@ report.json) holds every figure of every row.
 The main job, the whole-circuit conversion at typical: it powers up, wakes the macro from
 power-down and converts a self-test round (OSR = 3, N = 32 for each core), printing the three
 codes, each core's V_BE/V_REF and its residue-corrected ratio, code_error_lsb, fine_error_c and
-supply_current_ua. It takes 16 to 18 minutes on one thread:
+supply_current_ua. It takes about 26 minutes on one thread (25.6 to 26.3 minutes a corner alone,
+extracted):
 
     make convert
 

@@ -995,3 +995,33 @@ f79e047) at the three corners.
   extracted leaves, is reached at tt and ff_hot only. The bench's minutes in signoff/tobrel.toml are
   40, about twice the slowest corner, because in the whole sign-off run on eight cores a conversion
   took over 30 minutes against 22.5 alone.
+
+## The merged configuration: conversion, supply and wake-up over mismatch, the start-up fault
+Runs are `signoff sim signoff/tobrel.toml BENCH` on 2026-12-24 on the merged repository: both drawn
+leaves simulated from `make pex` (extracted), the 9x9 Kuijk array, the conversion deck at reltol
+5e-4, one thread a run.
+
+- **The conversion on the extraction takes 26 minutes a corner.** conversion at tt, ss_cold and
+  ff_hot, the three side by side on their own cores of an otherwise idle machine: 26.3 / 26.1 /
+  25.6 min; code_error_lsb 0.338 / 0.530 / 0.336, fine_error_c 0.112 / 0.066 / 0.093 C, phase
+  count error 0, supply current 116.3 / 89.0 / 152.9 uA. The schematic with the 3x3 array took
+  15.8-17.6 min (entry above), the extraction alone costs 1.04 times the schematic (entry on the
+  extraction), so most of the rise is the 9x9 array's 243 npns, which were not timed apart. Over
+  the 20 minutes planned (signoff/pending, conversion_speed).
+- **supply_sensitivity_mismatch is met on the extraction.** supply with 5 samples at the three
+  corners: all 15 runs finish, 0.013-0.401 C/V, worst ff_hot sample 2, nominal 0.003-0.117 C/V. On
+  the schematic with the same array 4 of 15 had stopped in xbias.xq1 (entry on the nine Q1 units):
+  the extraction's netlist draws other samples, so the bias block's stall on the ramp is not shown
+  mended by this, only not met here (signoff/pending, bias_fallback_op). The worst figure lies
+  0.1 C/V under the row; its rise at ff_hot with the array (0.043 to 0.117 C/V nominal) is not
+  traced.
+- **wakeup_mismatch on the extraction:** 1.17-1.86 us over the 15 runs (wakeup with 5 samples).
+- **The planted start-up fault is not caught on the extraction.** With
+  tests/faults/startup_inject_vb.patch applied to a copy and `make layout pex`, the startup bench
+  gives 1.049 / 1.051 / 1.042 V at tt / ss_cold / ff_hot, the healthy figures: on the ramp the
+  op-amp lifts V_REF by itself, as on the 3x3 extraction (signoff/pending,
+  startup_injector_on_vb).
+- **A pending row under which nothing fails fails the run.** signoff reports "nothing fails under
+  the pending row ...: remove the row" and the configuration fails (a scratch copy of
+  signoff/tobrel_core.toml with a row for core_vref_drift). The rows met on the extraction were
+  removed before the whole run for that reason.
