@@ -45,17 +45,14 @@ flow are not built yet.
 
 ## Results
 
-Figures from `signoff sim signoff/tobrel.toml BENCH` and `signoff run signoff/tobrel_core.toml` on
-this machine on 2026-12-24 (core row 2026-12-23), one thread a run, at the corners of
-signoff/tobrel.limits.toml: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, VDD 1.08 V, wcs passives and
-bipolars) and ff_hot (3.6 V, 125 C, VDD 1.32 V, bcs). "extracted" means that the drawn op-amps and
-Kuijk networks are simulated from their extraction (build/pex/, `make pex`) and every other block
-from its schematic with estimated wire loads; "schematic" marks a bench that holds no drawn leaf.
-
-The sensing core's Kuijk network was redrawn on 2026-12-24 with nine Q1 units against 72 Q2 units
-(9x9 array). sample_error and powerdown_vdd_off at ss_cold, and the modulator and race rows (whose
-benches hold no Kuijk network) are from the extraction with the 3x3 array of the same day; every
-other figure is from the 9x9 array. The conversion rows are from runs at reltol 5e-4 (the deck's).
+Figures from the whole CI run of 2026-12-24 (`HOME= bash .ci/run` in a clean clone, 1885 s on
+eight cores; build/signoff/tobrel/report.json and each bench's post.log), one thread a run, at the
+corners of signoff/tobrel.limits.toml: tt (3.3 V, 27 C), ss_cold (2.7 V, -40 C, VDD 1.08 V, wcs
+passives and bipolars) and ff_hot (3.6 V, 125 C, VDD 1.32 V, bcs); core_vref_drift from
+`signoff run signoff/tobrel_core.toml` in the same run. "extracted" means that the drawn op-amps
+and Kuijk networks (9x9 npn array) are simulated from their extraction (build/pex/, `make pex`)
+and every other block from its schematic with estimated wire loads; "schematic" marks a bench
+that holds no drawn leaf. The conversion deck runs at reltol 5e-4.
 
 | row | limit | tt | ss_cold | ff_hot | netlist, run |
 |---|---|---|---|---|---|
@@ -66,8 +63,9 @@ other figure is from the 9x9 array. The conversion rows are from runs at reltol 
 | race_margin (own row, control change to phase edge) | >= 100 ns | 494.3 | 493.8 | 494.2 | schematic, race |
 | clock_nonoverlap (own row) | >= 10 ns | 27.6 | 32.7 | 29.1 | schematic, race |
 | race_margin_hv, clock_nonoverlap_hv (own rows, ss_cold at VDDA 3.6 V) | >= 100 ns, >= 10 ns | | 494.2, 22.5 | | schematic, race |
-| sample_error (own row, what C_S holds at each phase end) | <= 100 uV | 14.9 | 6.6 | 21.6 | extracted, sample |
+| sample_error (own row, what C_S holds at each phase end) | <= 100 uV | 14.9 | 8.5 | 21.6 | extracted, sample |
 | vref_drift (worst core, box method) | <= 120 ppm/C | 12.9 | 22.1 | 21.4 | extracted, drift |
+| vref_drift_stretch (the specification's stretch row) | <= 60 ppm/C | 12.9 | 22.1 | 21.4 | extracted, drift |
 | core_vref_drift (one drawn core alone) | <= 120 ppm/C | 13.5 | 26.4 | 23.6 | extracted, core |
 | loop_phase_margin | >= 55 deg | 84.3 | 85.0 | 84.0 | extracted, loop |
 | opamp_dc_gain (worst of core, follower, integrator points) | >= 60 dB | 74.7 | 72.4 | 71.3 | extracted, opamp |
