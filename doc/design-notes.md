@@ -1025,3 +1025,10 @@ leaves simulated from `make pex` (extracted), the 9x9 Kuijk array, the conversio
   the pending row ...: remove the row" and the configuration fails (a scratch copy of
   signoff/tobrel_core.toml with a row for core_vref_drift). The rows met on the extraction were
   removed before the whole run for that reason.
+- **measure.py's d(V_BE/V_REF)/dT is that of the 3x3 array.** Symptom: the whole CI run of
+  2026-12-24 gives V_BE/V_REF 0.614 / 0.704 / 0.479 at tt 27 C / ss_cold -40 C / ff_hot 125 C
+  (extracted, conversion), a mean slope of about 1.36e-3 per C, while DRATIO_DT in
+  benches/measure.py holds 1.128-1.196e-3 per C from the supply runs of the 3x3 array. Cause: the
+  nine Q1 units run at a ninth of the current density, so V_BE falls faster with temperature.
+  Effect: fine_error_c, which divides by that slope, reads about 15 % high, on the safe side of its
+  row. Fix: not made yet; the slopes are to be taken again from the supply bench at each corner.
