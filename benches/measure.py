@@ -368,9 +368,11 @@ def bench_startup(d):
 CI_OVER_CS = 2.0
 
 # d(V_BE/V_REF)/dT per corner temperature, per C: one transient at one temperature cannot give
-# it. From the supply bench (core 0, power-ups 10 C apart) at tt, ss_cold and ff_hot: it moves by
-# 6 % over the corners, so a few percent of process or supply shift it by far less than that
-DRATIO_DT = {27: -1.156e-3, -40: -1.128e-3, 125: -1.196e-3}
+# it. From a DC sweep of core 0's V_BE/V_REF in 5 C steps at each corner's own models (a copy of
+# the drift bench that also wrote that ratio; 2026-12-24, extracted, 9x9 Kuijk array): tt between
+# 25 and 30 C, ss_cold between -40 and -35 C, ff_hot between 120 and 125 C. The curvature moves
+# it by about 2e-6 per C, so the half step to the corner's temperature changes it by under 1 %
+DRATIO_DT = {27: -1.341e-3, -40: -1.205e-3, 125: -1.374e-3}
 
 # a time just before an edge: one 10 ns grid step and a margin
 BEFORE_S = 20e-9

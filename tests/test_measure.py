@@ -13,6 +13,9 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 
+# d(V_BE/V_REF)/dT at 27 C: a ratio change of S27 is one C in the conversion figures
+S27 = abs(measure.DRATIO_DT[27])
+
 CASES = os.path.join(HERE, "cases")
 
 
@@ -284,8 +287,8 @@ class Benches(unittest.TestCase):
         write_table(os.path.join(folder, "conversion.txt"), ["time"] + [f"v{i}" for i in range(22)], rows)
 
     def test_conversion_known_answer_both_orders(self):
-        # code errors 0, 1, 0 LSB; fine errors 1.156e-3 and 3.468e-3 in ratio: 1 and 3 C at 27 C
-        for codes, dmu, worst_core in (((2, 3, 2), (1.156e-3, 3.468e-3, 0.0), 1), ((3, 2, 2), (3.468e-3, 1.156e-3, 0.0), 0)):
+        # code errors 0, 1, 0 LSB; fine errors of 1 and 3 C at 27 C
+        for codes, dmu, worst_core in (((2, 3, 2), (1 * S27, 3 * S27, 0.0), 1), ((3, 2, 2), (3 * S27, 1 * S27, 0.0), 0)):
             self.write_conversion(codes, dmu=dmu)
             r = run_cli("conversion", self.d)
             self.assertEqual(r.returncode, 0, r.stderr)
@@ -334,8 +337,8 @@ class Benches(unittest.TestCase):
         # errors 0, 1, 0 C at 2.7 V and 0, -0.8, 0.5 C at 3.6 V: core 1 moves by -2 C/V
         high = tempfile.mkdtemp()
         try:
-            self.write_conversion((2, 2, 2), dmu=(0.0, 1.156e-3, 0.0), vdda=2.7)
-            self.write_conversion((2, 2, 2), dmu=(0.0, -0.9248e-3, 0.578e-3), vdda=3.6, folder=high)
+            self.write_conversion((2, 2, 2), dmu=(0.0, 1 * S27, 0.0), vdda=2.7)
+            self.write_conversion((2, 2, 2), dmu=(0.0, -0.8 * S27, 0.5 * S27), vdda=3.6, folder=high)
             r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"),
                                 "supply_conversion", self.d, high], capture_output=True, text=True)
             self.assertEqual(r.returncode, 0, r.stderr)
@@ -374,14 +377,14 @@ class Benches(unittest.TestCase):
                                "ramp_conversion", ramp, low, high], capture_output=True, text=True)
 
     def test_ramp_conversion_known_answer_both_orders(self):
-        # steady mu - 0.5 is 0, 1.156e-3, 0 at 2.7 V and 0, -0.9248e-3, 0.578e-3 at 3.6 V; the
-        # ramp run sits at 3.15 V, halfway, so the steady values are 0, 0.1156e-3, 0.289e-3
+        # steady mu - 0.5 is 0, 1, 0 C at 2.7 V and 0, -0.8, 0.5 C at 3.6 V; the ramp run sits
+        # at 3.15 V, halfway, so the steady values are 0, 0.1, 0.25 C
         low, high = tempfile.mkdtemp(), tempfile.mkdtemp()
         try:
-            self.write_conversion((2, 2, 2), dmu=(0.0, 1.156e-3, 0.0), vdda=2.7, folder=low)
-            self.write_conversion((2, 2, 2), dmu=(0.0, -0.9248e-3, 0.578e-3), vdda=3.6, folder=high)
-            for dmu, want in (((2.312e-3, 0.1156e-3, -3.179e-3), (2.0, 0.0, -3.0)),
-                              ((-3.468e-3, 0.1156e-3, 2.601e-3), (-3.0, 0.0, 2.0))):
+            self.write_conversion((2, 2, 2), dmu=(0.0, 1 * S27, 0.0), vdda=2.7, folder=low)
+            self.write_conversion((2, 2, 2), dmu=(0.0, -0.8 * S27, 0.5 * S27), vdda=3.6, folder=high)
+            for dmu, want in (((2 * S27, 0.1 * S27, -2.75 * S27), (2.0, 0.0, -3.0)),
+                              ((-3 * S27, 0.1 * S27, 2.25 * S27), (-3.0, 0.0, 2.0))):
                 self.write_conversion((2, 2, 2), dmu=dmu, vdda=3.15)
                 r = self.run_ramp(self.d, low, high)
                 self.assertEqual(r.returncode, 0, r.stderr)
@@ -392,11 +395,11 @@ class Benches(unittest.TestCase):
                     self.assertAlmostEqual(fig[f"shift{k}_c"], want[k], delta=0.01)
                 self.assertAlmostEqual(fig["vdda1_v"], 3.15, delta=1e-6)
             # a third steady run at 3.3 V, given first: at 3.15 V the steady values now come from
-            # 2.7 and 3.3 V, 0.3757e-3 for core 1 and 0.75 x 0.578e-3 = 0.4335e-3 for core 2
+            # 2.7 and 3.3 V, 0.325 C for core 1 and 0.75 x 0.5 = 0.375 C for core 2
             mid = tempfile.mkdtemp()
             try:
-                self.write_conversion((2, 2, 2), dmu=(0.0, 0.1156e-3, 0.578e-3), vdda=3.3, folder=mid)
-                self.write_conversion((2, 2, 2), dmu=(0.0, 0.1156e-3, 0.4335e-3 + 1.156e-3), vdda=3.15)
+                self.write_conversion((2, 2, 2), dmu=(0.0, 0.1 * S27, 0.5 * S27), vdda=3.3, folder=mid)
+                self.write_conversion((2, 2, 2), dmu=(0.0, 0.1 * S27, 0.375 * S27 + 1 * S27), vdda=3.15)
                 r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"),
                                     "ramp_conversion", self.d, mid, high, low], capture_output=True, text=True)
                 self.assertEqual(r.returncode, 0, r.stderr)

@@ -58,7 +58,7 @@ that holds no drawn leaf. The conversion deck runs at reltol 5e-4.
 |---|---|---|---|---|---|
 | conversion_typical, conversion_corners (worst core, N = 32) | <= 2 LSB | 0.34 | 0.53 | 0.34 | extracted, conversion |
 | active_current (from a_run's first rise to VALID) | <= 120 uA | 116.3 | (89.0) | (152.9) | extracted, conversion; the row is tt only |
-| conversion_fine (own row, residue-corrected ratio) | <= 0.3 C | 0.112 | 0.066 | 0.093 | extracted, conversion |
+| conversion_fine (own row, residue-corrected ratio) | <= 0.3 C | 0.097 | 0.062 | 0.081 | extracted, conversion (the CI run's waveforms read again with the slopes of measure.py as now) |
 | conversion_phase_count (own row, phases and bits against N) | 0 | 0 | 0 | 0 | extracted, conversion |
 | race_margin (own row, control change to phase edge) | >= 100 ns | 494.3 | 493.8 | 494.2 | schematic, race |
 | clock_nonoverlap (own row) | >= 10 ns | 27.6 | 32.7 | 29.1 | schematic, race |

@@ -76,8 +76,8 @@ The runs are those of the whole CI run of 2026-12-24 (README, Results) unless na
 |---|---|---|---|---|---|---|
 | temperature error after trim and vote | -40 to 125 C, N = 2048 | | | | C | not yet simulated: the real-number model and its error bench are not built (specification limit ±2.0 C) |
 | converter error before trim, code against the same run's N V_BE/V_REF | N = 32, the three corners | | 0.34 | 0.53 | LSB | extracted, conversion |
-| residue-corrected ratio against V_BE/V_REF | N = 32, the three corners | | 0.11 | 0.11 | C | extracted, conversion (0.066 / 0.112 / 0.093 C) |
-| resolution, one code step | N = 2048 / 8192 / 512 / 32 | | 0.36 / 0.09 / 1.4 / 23 | | C | derived: 1 / (N x 1.36e-3 /C), the mean slope of V_BE/V_REF from 0.704 at -40 C (ss_cold) to 0.479 at 125 C (ff_hot), extracted, conversion |
+| residue-corrected ratio against V_BE/V_REF | N = 32, the three corners | | 0.097 | 0.097 | C | extracted, conversion (0.097 / 0.062 / 0.081 C at tt / ss_cold / ff_hot) |
+| resolution, one code step | N = 2048 / 8192 / 512 / 32, 27 C | | 0.36 / 0.09 / 1.5 / 23 | | C | derived: 1 / (N x 1.341e-3 /C), the slope of V_BE/V_REF at tt, 27 C (benches/measure.py, extracted) |
 | active VDDA current | tt, from a_run's first rise to VALID | | 116.3 | 120 | uA | extracted, conversion; limit at tt |
 | active VDDA current | ss_cold / ff_hot | 89.0 | | 152.9 | uA | extracted, conversion (printed, no limit) |
 | power-down VDDA current | 125 C, 3.6 V, ff | | | 26.6 | nA | extracted, powerdown (limit 200 nA) |

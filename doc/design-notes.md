@@ -1030,5 +1030,9 @@ leaves simulated from `make pex` (extracted), the 9x9 Kuijk array, the conversio
   (extracted, conversion), a mean slope of about 1.36e-3 per C, while DRATIO_DT in
   benches/measure.py holds 1.128-1.196e-3 per C from the supply runs of the 3x3 array. Cause: the
   nine Q1 units run at a ninth of the current density, so V_BE falls faster with temperature.
-  Effect: fine_error_c, which divides by that slope, reads about 15 % high, on the safe side of its
-  row. Fix: not made yet; the slopes are to be taken again from the supply bench at each corner.
+  Effect: fine_error_c, which divides by that slope, read about 15 % high, on the safe side of its
+  row. Fix: DRATIO_DT from a DC sweep of core 0's V_BE/V_REF (a copy of the drift bench that also
+  wrote the ratio, the three corners, extracted): -1.341e-3 at 27 C (tt), -1.205e-3 at -40 C
+  (ss_cold), -1.374e-3 at 125 C (ff_hot) per C. The CI run's conversion waveforms read again with
+  them give fine_error_c 0.097 / 0.062 / 0.081 C (0.112 / 0.066 / 0.093 before); the tests of
+  measure.py now state their ratio changes in C through the 27 C slope.
