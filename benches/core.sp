@@ -28,7 +28,8 @@ cm_vbe vbe 0 5f
 .control
 save v(vref) v(vbe)
 * the sweep starts at -45 C: its first point is the operating point, which here comes from
-* ngspice's transient fallback and can sit a few tenths of a mV off; -40 C is then a DC solution
+* ngspice's transient fallback, and the later points follow that solution, which need not be the
+* circuit's operating point (in benches/drift.sp it sits several mV below a settled transient)
 dc temp -45 125 5
 let npts = length(v(vref))
 if npts <> 35

@@ -2,9 +2,10 @@ Tobrel design review table
 ==========================
 
 Each finding of the design reviews of the plan (R1 to R11), of the second reading of the plan
-(S1 to S4), of the review of the first cut (C1 to C8), of the review of the revised plan (D1 to D4)
-and of the kit check of the trim (D5), with its failing case, its severity, the fix or the reason
-for none, and the bench, row or test that covers it. "Row" is a row of
+(S1 to S4), of the review of the first cut (C1 to C8), of the review of the revised plan (D1 to D4),
+of the kit check of the trim (D5) and E1 of the review of the corners, mismatch and the drawn
+core, with its failing case, its severity, the fix or the reason for none, and the bench, row or
+test that covers it. "Row" is a row of
 ``signoff run signoff/tobrel.toml`` (or ``signoff/tobrel_core.toml`` where named); "own test" is a
 test of ``make test``. Figures are tt / ss_cold / ff_hot; "extracted" marks those simulated with
 the drawn op-amps and Kuijk networks from their extraction, as signoff/tobrel.toml now does, and
@@ -60,9 +61,10 @@ risk), minor (a figure is shown less well than it should be).
      - row vref_drift; the error bench (not built yet)
      - circuit part changed: nine Q1 units and R_P2/R_P1 = 7.375 put the slope near zero at tt for
        the mismatch row, vref_drift 12.9 / 22.1 / 21.4 ppm/C (drift, extracted; 16.3 / 28.5 / 20.6
-       on the schematic), below the +40 to +60 ppm/C centring of the fix; vref_drift_mismatch 15 of
-       15 met, worst 74.0 ppm/C (drift, 5 samples, extracted; 14 of 15 on the schematic); whether
-       the curvature after trim holds is for the error bench, not built yet
+       on the schematic; DC-sweep figures off the operating point, which understate the drift),
+       below the +40 to +60 ppm/C centring of the fix; vref_drift_mismatch 15 of 15 met, worst
+       74.0 ppm/C (drift, 5 samples, extracted, the same DC sweep; 14 of 15 on the schematic);
+       whether the curvature after trim holds is for the error bench, not built yet
    * - R6
      - a plain Miller op-amp's offset moves 160-500 uV per volt of VDDA (0.5-1.6 C/V)
      - serious
@@ -219,3 +221,10 @@ risk), minor (a figure is shown less well than it should be).
      - the rational readout T = 1/(a/r + b), r = (1 - mu)/mu, with one fixed quadratic correction
      - the error bench (prints the curvature part; not built yet)
      - not built yet: the readout is in the datasheet, the model and error bench are pending
+   * - E1
+     - each core op-amp's offset survives the two-point trim, so with one core's V_REF at a rail
+       the median misses ±2.0 C at -40 C on mismatch samples
+     - serious
+     - chopping the core op-amps, not built
+     - rows error_with_failed_core and error_with_failed_core_mismatch
+     - open (pending)
