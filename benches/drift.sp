@@ -38,10 +38,9 @@ cm_vbe2 vbe2 0 5f
 .nodeset v(vref0)=1.06 v(vref1)=1.06 v(vref2)=1.06 v(vbe0)=0.8 v(vbe1)=0.8 v(vbe2)=0.8 v(xc0.vb)=0.8 v(xc1.vb)=0.8 v(xc2.vb)=0.8 v(xc0.xkj.sy)={vdd} v(xc1.xkj.sy)={vdd} v(xc2.xkj.sy)={vdd} v(xc0.xkj.sx)=0 v(xc1.xkj.sx)=0 v(xc2.xkj.sx)=0
 .control
 save v(vref0) v(vref1) v(vref2) v(vbe0) v(vbe1) v(vbe2) v(xc0.vb) v(xc1.vb) v(xc2.vb)
-* the sweep starts at -45 C and drops that point, as in benches/core.sp. The first point is the
-* operating point from ngspice's transient fallback, and every later point follows that solution,
-* several mV below the settled V_REF of a power-up transient, so the figure understates the
-* drift and is not at the circuit's operating point. Started at -40 C,
+* the sweep starts at -45 C and drops that point, as in benches/core.sp. Every point follows the
+* solution of ngspice's transient fallback, several mV below a settled power-up transient, so the
+* figure understates the drift. Started at -40 C,
 * the sweep then left the running state for a spurious npn13G2 solution (every unit's base current
 * negative, V_REF 6-170 mV low) in 4 of 42 runs with 36 and 81 npn units.
 dc temp -45 125 5

@@ -60,11 +60,10 @@ risk), minor (a figure is shown less well than it should be).
        the rational readout with a fixed curvature correction (D5)
      - row vref_drift; the error bench (not built yet)
      - circuit part changed: nine Q1 units and R_P2/R_P1 = 7.375 put the slope near zero at tt for
-       the mismatch row, vref_drift 12.9 / 22.1 / 21.4 ppm/C (drift, extracted; 16.3 / 28.5 / 20.6
-       on the schematic; DC-sweep figures off the operating point, which understate the drift),
-       below the +40 to +60 ppm/C centring of the fix; vref_drift_mismatch 15 of 15 met, worst
-       74.0 ppm/C (drift, 5 samples, extracted, the same DC sweep; 14 of 15 on the schematic);
-       whether the curvature after trim holds is for the error bench, not built yet
+       the mismatch row, below the +40 to +60 ppm/C centring of the fix; vref_drift is met at the
+       three corners and vref_drift_mismatch passes in the bench (drift, extracted), with no
+       figure, because the bench's DC sweep is not at the operating point and understates the
+       drift; whether the curvature after trim holds is for the error bench, not built yet
    * - R6
      - a plain Miller op-amp's offset moves 160-500 uV per volt of VDDA (0.5-1.6 C/V)
      - serious

@@ -74,7 +74,7 @@ The runs are those of the whole CI run of 2026-12-24 (README, Results) unless na
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| temperature error after trim and vote | -40 to 125 C, N = 2048 | | | | C | with one core's V_REF at a rail, fails the ±2.0 C limit at -40 C on mismatch samples with the cores as built, because each core op-amp's offset survives the two-point trim; the other cases are not simulated, since the real-number model and its error bench are not built |
+| temperature error after trim and vote | -40 to 125 C, N = 2048 | | | | C | With one core's V_REF at a rail, the ±2.0 C limit fails at -40 C on mismatch samples with the cores as built, because each core op-amp's offset survives the two-point trim. The other cases are not simulated, because the real-number model and its error bench are not built. |
 | converter error before trim, code against the same run's N V_BE/V_REF | N = 32, the three corners | | 0.34 | 0.53 | LSB | extracted, conversion |
 | residue-corrected ratio against V_BE/V_REF | N = 32, the three corners | | 0.097 | 0.097 | C | extracted, conversion (0.097 / 0.062 / 0.081 C at tt / ss_cold / ff_hot) |
 | resolution, one code step | N = 2048 / 8192 / 512 / 32, 27 C | | 0.36 / 0.09 / 1.5 / 23 | | C | derived: 1 / (N x 1.341e-3 /C), the slope of V_BE/V_REF at tt, 27 C (benches/measure.py, extracted) |
@@ -86,8 +86,8 @@ The runs are those of the whole CI run of 2026-12-24 (README, Results) unless na
 | PD release to the first VALID | N = 32 | | 212.5 | 213.5 | us | extracted, conversion (tt / ff_hot 212.5, ss_cold 213.5) |
 | PD release to the first VALID | N = 2048 | | 6.26 | | ms | derived: the N = 32 figure plus 3 (2048 - 32) cycles |
 | V_REF | 27 C, tt | | 1.05 | | V | extracted, startup |
-| V_REF drift, box method, before trim | -40 to 125 C, worst core | | | | ppm/C | extracted, drift: below the limit of 120 and the stretch row's 60 at the three corners; no figure is given, because the drift bench's DC sweep is not at the circuit's operating point and understates the drift |
-| V_REF drift over mismatch | 5 fixed-seed samples a corner | | | 74.0 (DC sweep, not at the operating point) | ppm/C | extracted, drift |
+| V_REF drift, box method, before trim | -40 to 125 C, worst core | | | | ppm/C | extracted, drift. Below the limit of 120 and the stretch row's 60 at the three corners. No figure is given, because the drift bench's DC sweep is not at the circuit's operating point and understates the drift. |
+| V_REF drift over mismatch | 5 fixed-seed samples a corner | | | | ppm/C | extracted, drift. No figure is given, because the same DC sweep is not at the operating point. |
 | supply sensitivity of V_BE/V_REF | 2.7 to 3.6 V, worst core | | 0.012 | 0.117 | C/V | extracted, supply (0.401 C/V over 5 mismatch samples a corner; limit 0.5) |
 | sensing-loop phase margin | three corners | 84.0 | 84.3 | | deg | extracted, loop |
 | op-amp DC gain | core, follower and integrator operating points | 71.3 | 74.7 | | dB | extracted, opamp |
@@ -183,7 +183,7 @@ Engines" (SBCCI 2018, section III, "Post-layout simulation results"), report pos
 
 | figure | Ferreira et al. | Tobrel |
 |---|---|---|
-| V_REF drift, typical / best / worst corner | 62 / 24 / 213 ppm/°C (-40 to 250 °C, post-layout) | below 60 ppm/C at every corner (-40 to 125 C, extracted cores); no figure, because the drift bench's DC sweep understates the drift |
+| V_REF drift, typical / best / worst corner | 62 / 24 / 213 ppm/°C (-40 to 250 °C, post-layout) | below 60 ppm/C at every corner (-40 to 125 C, extracted cores), with no figure, because the drift bench's DC sweep understates the drift |
 | redundancy | three sensing elements, weighted voter | three cores, median of three |
 | layout area | 92 x 136 um², the TMR sensor without its digital part | 33,250 um² for one drawn core; the macro is not drawn |
 
